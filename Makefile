@@ -1,0 +1,49 @@
+# ------------------------------------------------------------------
+# Makefile  Build, test and sign-off of Drivane
+# ------------------------------------------------------------------
+
+PYTHON  ?= python3
+BUILD   := build
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+
+.PHONY: all test signoff clean
+
+all: $(BUILD)/tdc_ctrl_cosim.so
+
+# Control logic for d_cosim, through Verilator (vlnggen writes into the
+# folder it runs in, named after its first .v file)
+$(BUILD)/tdc_ctrl_cosim.so: tb/tdc_ctrl_cosim.v rtl/tdc_ctrl.sv
+	mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen ../../tb/tdc_ctrl_cosim.v ../../rtl/tdc_ctrl.sv > vlnggen.log 2>&1
+	grep -q 'VL_DATA(64,pins_in,32,0)' $(BUILD)/cosim/tdc_ctrl_cosim_obj_dir/inputs.h
+	cp $(BUILD)/cosim/tdc_ctrl_cosim.so $@
+
+$(BUILD)/tdc_ctrl_tb.vvp: tb/tdc_ctrl_tb.sv rtl/tdc_ctrl.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ $^
+
+# ------------------------------------------------------------------
+# Own tests
+# ------------------------------------------------------------------
+
+test: all $(BUILD)/tdc_ctrl_tb.vvp
+	$(PYTHON) -m pytest -q tests
+	vvp -n $(BUILD)/tdc_ctrl_tb.vvp | tee $(BUILD)/tdc_ctrl_tb.log
+	grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/tdc_ctrl_tb.log
+
+# ------------------------------------------------------------------
+# Sign-off, every configuration
+# ------------------------------------------------------------------
+# A configuration that ends in FAIL or ERROR exits non-zero; OPEN and
+# PASS exit zero.
+
+signoff: all
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

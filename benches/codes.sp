@@ -1,0 +1,111 @@
+Drivane codes: every code seen at the encoder output
+* ------------------------------------------------------------------
+* codes.sp  Missing codes read at CODE
+* ------------------------------------------------------------------
+
+.include $ROOT/benches/tdc_bench.inc
+.include $ROOT/benches/tdc_predict.inc
+
+.control
+setplot const
+let step = 0
+let centre = vector(16)
+let seen = 0*vector(16)
+let c = 0
+let trials = 0
+let phase = 0
+let trial = 0
+let low = 0
+let high = 0
+
+* ------------------------------------------------------------------
+* One conversion at each predicted code centre
+* ------------------------------------------------------------------
+* A code that is not seen there gets a short bisection between its
+* neighbours' centres, on whether the code read is below or above it.
+* A conversion runs until every used arbiter has had 0.7 ns to decide.
+
+let step = (predicted[15] - predicted[1])/14
+let centre[0] = predicted[1] - 0.5*step
+let centre[15] = predicted[15] + 0.5*step
+let c = 1
+while c < 15
+  let centre[c] = (predicted[c] + predicted[c + 1])/2
+  let c = c + 1
+end
+
+echo "dt_ps code" > codes.txt
+let c = 0
+while c < 16
+  if phase = 0
+    let trial = centre[c]
+  end
+  if phase = 1
+    let trial = (low + high)/2
+  end
+
+  let t_end = t_start + tap_start[5] + 0.7n
+  if trial + tap_stop[3] > tap_start[5]
+    let t_end = t_start + trial + tap_stop[3] + 0.7n
+  end
+  let pts[6] = t_end
+  alter @VSTART[pwl] = pts
+  let pts[2] = t_start + trial
+  let pts[4] = t_start + trial + t_edge
+  alter @VSTOP[pwl] = pts
+  let pts[2] = t_start
+  let pts[4] = t_start + t_edge
+  tran 5p $&t_end
+  let trials = trials + 1
+
+  let code = 0
+  let bit = 0
+  let weight = 1
+  while bit < 4
+    let level = v(code$&bit)
+    if level[length(level)-1] > half
+      let code = code + weight
+    end
+    let weight = 2*weight
+    let bit = bit + 1
+  end
+  let shown = trial*1e12
+  echo "$&shown $&code" >> codes.txt
+  let seen[code] = 1
+
+  if phase = 1
+    if code < c
+      let low = trial
+    end
+    if code > c
+      let high = trial
+    end
+    if high - low < 0.25p
+      let phase = 2
+    end
+  end
+  if phase = 0
+    if seen[c] = 0
+      let phase = 1
+      let low = centre[c] - 0.5*step
+      let high = centre[c] + 0.5*step
+      if c > 0
+        let low = centre[c - 1]
+      end
+      if c < 15
+        let high = centre[c + 1]
+      end
+    end
+  end
+  if seen[c] = 1
+    let phase = 2
+  end
+  if phase = 2
+    let c = c + 1
+    let phase = 0
+  end
+end
+echo "conversions = $&trials"
+.endc
+
+.end

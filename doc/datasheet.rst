@@ -1,0 +1,232 @@
+.. ------------------------------------------------------------------
+.. datasheet.rst  Drivane 4-bit two-dimensional Vernier TDC
+.. ------------------------------------------------------------------
+
+==========================================================
+Drivane: 4-bit two-dimensional Vernier TDC for SKY130
+==========================================================
+
+1 Description
+=============
+
+Drivane converts the interval between a START and a STOP rising edge into
+a 4-bit code with a 20 ps step and a 320 ps range, one conversion every
+5 ns (200 MS/s). It timestamps the returns in each column of a
+time-of-flight imaging sensor and runs from 1.62 to 1.98 V between -20 and
+85 C.
+
+Each edge launches a current-starved delay line. The start line has a
+stage delay t1 = 4 LSB and the stop line t2 = 3 LSB. The arbiter at grid
+position (i, j) compares start tap Si with stop tap Pj and reports 1 when
+the start edge arrives first, which happens for
+
+    dt > T(i, j) = (i + 1) t1 - (j + 1) t2 = (4i - 3j + 1) LSB
+
+With i = 0 to 5 and j = 0 to 3 the grid holds every threshold from 1 to
+15 LSB exactly once, so a 20 ps step is reached with stages of 80 and 60
+ps. A bubble-correcting encoder turns the 15 threshold bits into the code.
+One bias block, a resistor-set current with a 4-bit trim, sets the
+current of both lines' starving devices.
+
+2 Blocks
+========
+
+The core is built from the blocks in the following table. Each analog
+block is a hand-written ngspice subcircuit under ``spice/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - Function
+   * - tdc_bias
+     - (VDD - VGS)/R from a 166 um sky130_fd_pr__res_high_po resistor into
+       a low-Vt diode, 24 fixed and 1, 2, 4 and 8 trimmed mirror units
+       into the VBN diode, 6.4 pF of MIM decoupling on VBN.
+   * - tdc_line_start
+     - Launch buffer, six starved stages and a dummy stage, a three-stage
+       inverting tap buffer on every starved node, and a reset pull-up on
+       every starved node driven when IN falls.
+   * - tdc_line_stop
+     - The same launch buffer, four stages and a dummy stage, tap buffers
+       sized for six arbiters.
+   * - tdc_arm
+     - Two-stage tapered buffer from CLK to the 24 arbiter tails and
+       precharge gates.
+   * - tdc_grid
+     - 24 StrongARM-type arbiters (tdc_arbiter), each followed by an
+       inverter on each decision node and a NOR set-reset latch that holds
+       Q through the precharge.
+   * - tdc_core
+     - Top level of the analog core with the estimated wire loads.
+   * - tdc_ctrl
+     - Bubble-correcting encoder and conversion registers (SystemVerilog).
+
+3 Pins
+======
+
+The pins of the analog core and of the control logic are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - CLK
+     - in
+     - 200 MHz conversion clock, high for at least 2.4 ns
+   * - START, STOP
+     - in
+     - Interval edges, rising
+   * - TRIM3 to TRIM0
+     - in
+     - Bias trim code, held static
+   * - Q00 to Q53
+     - out
+     - Arbiter decisions, Q(i, j) on Qij
+   * - clk, rst_n, en
+     - in
+     - Control clock (CLK), asynchronous reset, period enable
+   * - q[23:0]
+     - in
+     - Q(i, j) on q[4i + j]
+   * - code[3:0], neg
+     - out
+     - Combinational code and below-zero flag from the held Q bits
+   * - code_q[3:0], neg_q, valid
+     - out
+     - Registered at the rising clk edge that closes the period
+
+4 Operation
+===========
+
+4.1 Conversion
+--------------
+
+One conversion takes one period of CLK. ARM follows CLK high through
+tdc_arm and releases the arbiters' precharge. START must rise between 0.3
+and 1.0 ns after the rising CLK edge, and STOP follows by the interval.
+Both stay high for at least 1 ns and fall at least 1 ns before the next
+rising CLK edge. The arbiters decide as the taps arrive, and each NOR
+latch holds its decision after CLK falls and the arbiters precharge. CODE
+and NEG are valid a fixed logic delay after the last decision, with no
+clock in the path. The code valid time is the Q settling time measured on
+transistors plus the encoder bound B_enc = 1.5 ns.
+
+The timing that the benches apply is given in the following table, in ns
+from the rising CLK edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Event
+     - Time (ns)
+   * - START rises
+     - 0.3 to 1.0
+   * - STOP rises
+     - START + dt
+   * - CLK falls, arbiters precharge, Q held
+     - 2.4 or later
+   * - START and STOP fall
+     - 2.5 to 4.0
+   * - Next rising CLK edge, code_q registered
+     - 5.0
+
+4.2 Period enable
+-----------------
+
+en is sampled at the rising clk edge that opens a period and qualifies
+that period's result. At the edge that closes the period, code_q and
+neg_q take the code and valid takes the sampled en. A period without a
+START must be run with en low, because the latches still hold the
+previous decision and would repeat its code. valid is low until the first
+complete conversion after reset with en high.
+
+4.3 Transfer
+------------
+
+Intervals below zero read code 0 and intervals above full scale read 15,
+because codes 0 and 15 cover everything below T1 and above T15. A missing
+STOP reads 15, and NEG is set for intervals below 0 LSB. Threshold k sits
+at the grid position given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+   * - (i, j)
+     - 0,0
+     - 1,1
+     - 2,2
+     - 3,3
+     - 1,0
+     - 2,1
+     - 3,2
+     - 4,3
+     - 2,0
+     - 3,1
+     - 4,2
+     - 5,3
+     - 3,0
+     - 4,1
+     - 5,2
+
+NEG comes from position (2, 3) at 0 LSB. The eight other positions are
+built as the same arbiter with their outputs unused, so every start tap
+drives four arbiters and every stop tap six.
+
+4.4 Trim
+--------
+
+The trim code is chosen once at the typical corner for a 20 ps step and
+is then held at every corner. Codes 0 to 15 set the line current from
+0.79 to 1.17 of its value at code 8, which moves the step at typical from
+23.8 to 18.1 ps (the trim bench at tt, schematic, step taken as
+(T15 - T1)/14 from the tap delays). The held code is 8.
+
+5 Changes from the 45 nm design
+===============================
+
+Drivane ports the two-dimensional Vernier TDC of the 45 nm polar-receiver
+converter described in "A 3.8 mW Sub-Sampling Direct RF-to-Digital
+Converter for Polar Receiver Achieving 1.94 Gb/s Data Rate with 1024-APSK
+Modulation" (section Architecture and Implementation, Fig. 4). That TDC ran
+from 1.1 V with a 2 ps step in a 5-bit mode and a 5 ps step in a 4-bit
+mode. Only the TDC is ported.
+
+The step is coarser. A SKY130 1.8 V inverter delays an edge by 40 to 50 ps
+at the slow corner, so the 20 ps step is reached by stages of 80 and 60 ps
+whose difference is the step. A 5 ps step would need a stage difference
+that the mismatch of these devices does not hold across the grid.
+
+Only the 4-bit mode is built. The 5-bit mode needs a second arbiter
+arrangement and a finer step, and is left for a later version.
+
+The arbiter is sized for SKY130. Its input pair is 1 um wide and forms the
+tap load for which the lines are sized, and each decision node drives an
+inverter ahead of the set-reset latch, because a latch directly on the
+decision nodes loaded them by its held state and moved the arbiter's
+offset by about 1.3 ps with the previous decision.

@@ -1,0 +1,186 @@
+.. ------------------------------------------------------------------
+.. design_notes.rst  Design failures met, with cause and fix
+.. ------------------------------------------------------------------
+
+=====================
+Drivane design notes
+=====================
+
+Each note records a failure met while the blocks and benches were built,
+its cause and the fix now in the design. Figures are from schematic runs
+at the corner named.
+
+1 Bias
+======
+
+1.1 Uneven trim steps
+---------------------
+
+The first trim legs were W = 1 um low-Vt devices and the current steps
+between adjacent codes ranged from 2.2 to 5.6 percent of nominal. Narrow
+low-Vt devices carry 0.48 uA/um against 0.62 uA/um for wide ones, so the
+binary weights were not binary. The trim unit is now W = 8 um, L = 2 um,
+and the steps lie between 2.4 and 2.7 percent at tt.
+
+1.2 Mirror legs near triode
+---------------------------
+
+With L = 1 um PMOS mirror devices the threshold is about 1 V, the
+source-gate voltage was 1.27 V and the leg node sat at 0.53 V, at the edge
+of saturation. The mirror now uses L = 0.5 um with wide devices.
+
+1.3 Trim span narrower than planned
+-----------------------------------
+
+The PMOS mirror and the short VBN diode compress the trim to 0.79 to 1.17
+of the nominal current instead of 0.75 to 1.25. At tt this still moves the
+step from 23.8 ps (code 0) to 18.1 ps (code 15), about 0.4 ps a code,
+which covers the 20 ps target with margin. No change.
+
+2 Delay lines
+=============
+
+2.1 Slow stages with large starving devices
+-------------------------------------------
+
+Starving devices of about 5 um^2 (L = 0.5 to 1 um) gave stages of 140 to
+500 ps, because the starving device's channel charge was drawn from the
+starved node on every edge and exceeded that node's own swing charge. The
+starving devices are L = 0.15 um, now W = 0.82 um (start) and 1.5 um
+(stop). Their threshold sigma is larger than the plan's budget assumed,
+so the missing-code yield must be shown by the mismatch run of the codes
+bench.
+
+2.2 Ratio drift at ss_cold
+--------------------------
+
+A stage cannot go below about 45 ps even at full current. The stop line
+was mostly this fixed delay and the start line mostly current-controlled,
+so t1/t2 drifted by -5.2 percent at ss_cold. The start line's fast inverter
+and switch were made weaker so that both lines hold a similar share of
+fixed delay. The three corners then lie within 0.7 percent. The ratio at
+the ends of the temperature range with typical process (+3.7 percent at
+-20 C and -2.0 percent at 85 C) is still outside the 1.5 percent budget.
+
+2.3 Slow reset at ss_cold
+-------------------------
+
+The stage PMOS fought the starving device until the input switch turned
+off, and the lines took 1.34 ns to return at ss_cold. Each stage now has a
+reset PMOS driven from the launch buffer when IN falls, and the lines
+return in 0.9 ns at ss_cold.
+
+2.4 Offset of tap 0
+-------------------
+
+A weak reset driver left the stage-0 reset device on while stage 0
+discharged, which put a 28 ps offset on T(0, 0). The reset driver is now
+4/2 um and the first launch inverter 2/1 um. The last stage of the stop tap
+buffer is 1.76 times the start one, not 1.5, which brought the tap-0
+offset to within 3 ps at tt.
+
+2.5 First conversion after rest slower than the next
+----------------------------------------------------
+
+The first lines had the starving device above the input switch. At rest
+the node between them charged towards VBN - VT through the starving
+device, which is near cutoff there. It stood at 0.92 V (start) and 0.99 V
+(stop) at the operating point but only at 0.65 and 0.69 V five
+nanoseconds after an edge. A stage that starts from a fuller node is
+slower, so the first conversion after the operating point ran 2 to 4
+percent slower than the next ones (t1 80.4 against 78.9 ps, t2 59.9
+against 57.7 ps at tt). The threshold search, which starts every
+conversion from the operating point, then found thresholds up to 5 ps
+away from those of conversions at 200 MS/s, and the back-to-back run
+read 6 wrong codes at tt and at ss_cold with intervals 2 ps from a
+threshold. The same effect would slow any conversion that follows a
+period without START. The switch now sits above the starving device, so
+that node rests at VSS every period, and the first and later edges agree
+within 0.1 ps in t1 and t2. The starving widths were set again for 80 and
+60 ps at tt.
+
+2.6 Ratio drift over corners after the stack change
+---------------------------------------------------
+
+With the new stack order the start line's stage is mostly set by its
+starving current and the stop line's about half by its fast inverter and
+loads. Starved delay grows by about 1.45 times at ss_cold and NMOS-limited
+delay by about 1.2 times, so t1/t2 drifts by +2.5 percent at ss_cold and
+-2.3 percent at ff_hot, and the step at ss_cold rose from 26.8 to 29.5 ps
+(line bench, schematic). A weaker fast PMOS in the stop line moves the
+drift the other way, because PMOS-limited delay grows by about 2.3 times
+at ss_cold, but it also moves the tap-0 offset by up to 18 ps. Both
+together are left for the corner work, and the rows that this leaves
+unmet are in the pending list.
+
+3 Arbiter grid
+==============
+
+3.1 Offset that followed the held decision
+------------------------------------------
+
+The first arbiter had a NAND set-reset latch directly on its decision
+nodes. The latch loaded them by its held state, so the offset moved with
+Q (+1.26 ps from Q = 0) and a conversion after the opposite decision was
+decided wrongly with STOP leading by about 2 ps. Each decision node now
+drives an inverter and a NOR latch sits behind them. The offset is then
+-0.35 ps at tt from either held state.
+
+3.2 Tap skew when every arbiter fires
+-------------------------------------
+
+When both lines fire and all 24 arbiters decide, the kickback moves the
+tap difference by about 0.4 ps. The grid bench takes the skew of its two
+test conversions from its last bisection run, not from a first run with
+the arbiters idle.
+
+4 Benches
+=========
+
+4.1 Icarus runs once per ngspice process
+----------------------------------------
+
+The transfer deck read CODE through d_cosim with Icarus. Only the first
+analysis got the logic, and every later one printed "This VVP simulation
+has already run and can not be reused" with port counts of zero, so every
+code read 0. The transfer and codes decks run many analyses, so the
+control logic now goes through d_cosim's Verilator route, built by
+``ngspice vlnggen``. The control logic's own testbench and reset test stay
+in Icarus.
+
+4.2 vlnggen and a 17 to 32 bit port
+-----------------------------------
+
+vlnggen reads each port's width from the ``VL_IN8``, ``VL_IN16`` or
+``VL_IN64`` macro of the Verilated header. A port of 17 to 32 bits is
+declared as plain ``VL_IN``, its width came out empty and ngspice crashed
+at the first analysis. The cosimulation wrapper's input is therefore 33
+bits wide with six spare bits tied low, and the Makefile checks the width
+that vlnggen read.
+
+4.3 Control vectors lost between analyses
+-----------------------------------------
+
+In ngspice a vector made with ``let`` while a transient plot is current
+belongs to that plot and is gone once the next analysis runs. The threshold
+search lost its loop state after its first conversion. Every vector that
+outlives a run is now made in the const plot at the top of its control
+block. Note also that ``vector(n)`` holds 0 to n - 1, not zeros.
+
+4.4 Time step and run time
+--------------------------
+
+``tran 1p`` ran about three times slower than ``tran 5p`` or ``tran 10p``
+on a 360-transistor chain for a delay difference of 0.5 ps in 535 ps,
+because ngspice caps its internal step at the print step. The benches use
+5 ps, and the error control still places points on every edge.
+
+4.5 Latches that start at mid-supply
+------------------------------------
+
+Every conversion of the threshold search and the codes bench starts from
+an operating point in precharge. The symmetric NOR latches came out of it
+near VDD/2, so the bridge into the control logic never saw a clean edge
+on those bits and CODE read 1 for an interval of 69 ps whose Q bits gave
+3. The bench now sets every latch to Q = 0 with an initial condition
+before each conversion.

@@ -1,0 +1,121 @@
+.. ------------------------------------------------------------------
+.. design_review.rst  Findings of the plan reviews and their cover
+.. ------------------------------------------------------------------
+
+=========================
+Drivane design review
+=========================
+
+1 Method
+========
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. They worked concrete cases through it at the
+worst corner with real loads, recomputed its budgets and reported only
+faults that they could show with a failing case. A second reading of the
+plan added the cases SR-1 to SR-3. Every case that held is listed below
+with its fix and the test or run that covers it. A cover marked pending
+belongs to a part that is not built yet and stands in ``signoff/pending``.
+
+2 Findings
+==========
+
+The findings of both reviews are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - CODE waited for a falling-edge register and an adder-tree ones
+       count, so it settled 4 to 6 ns after STOP at ss against 3.5 ns.
+     - serious
+     - The encoder works combinationally on the held Q bits (majority,
+       one-hot, OR to binary). The code valid time is the Q settling
+       measured on transistors plus B_enc = 1.5 ns, which the flow holds
+       from q to code and neg.
+     - transfer ``valid_ns`` at every corner, read at CODE through
+       d_cosim. The flow's B_enc path is pending.
+   * - DR-2
+     - START at 2.0 ns with no STOP left taps S4 and S5 after ARM fell,
+       and the code read 9 instead of 15.
+     - serious
+     - START rises 0.3 to 1.0 ns after the rising CLK edge, and no clock
+       edge sits in the CODE path.
+     - transfer alternates START between both ends of the window and
+       holds one conversion with no STOP, at every corner.
+   * - DR-3
+     - Tap P0 was the launch buffer output with the wrong polarity, and
+       column 0 carried an extra offset of about -0.5 LSB.
+     - serious
+     - Every tap is the buffered starved node of a stage, so
+       T(i, j) = (4i - 3j + 1) LSB, with NEG at (2, 3).
+     - transfer prints each threshold minus its nominal. The lines bench
+       holds the tap spacing.
+   * - DR-4
+     - A 3/4 current ratio gives t1/t2 of 1.22 to 1.26, DNL of +0.6 to
+       +0.9 LSB at codes 4, 8 and 12 and a 13 ps step. The DNL of a
+       ratio error e is about 9e.
+     - serious
+     - Starving widths are set on the lines bench for whole-stage delays
+       of 4/3, with a ratio budget of 1.5 percent.
+     - lines row ``line_ratio`` at every corner and both temperature
+       ends, and the post-script test in which +3 percent gives -0.27 LSB
+       at codes 4, 8 and 12.
+   * - DR-5
+     - Scaled from the measured 7 s per 1.5 ns of 360 transistors,
+       transfer ran 24 to 39 minutes a corner, past the run limit.
+     - serious
+     - Three corners, short conversions bracketed from the prediction
+       and stopped at the decision, dummy cells with tied devices only,
+       faults on short benches, and measured bench times.
+     - The bench table in the README, taken from a whole sign-off run.
+   * - DR-6
+     - With one common arbiter offset the model never held a bubble, so
+       a priority decoder passed the logic bench.
+     - moderate
+     - Per-position offsets in the model and driven q patterns with one
+       and two bubbles (T1 to T6 and T8 set must read 7).
+     - The control logic's own testbench holds the bubble patterns now.
+       The logic bench around the model and its planted decoder fault
+       are pending.
+   * - DR-7
+     - res_xhigh_po gives 27.7 to 28.7 ps at ss_cold and 13.7 ps at
+       ff_hot, outside 13 to 28 ps once trim steps are added.
+     - moderate
+     - sky130_fd_pr__res_high_po (+0.5e-3 /K).
+     - bias bench current at every corner, and the step row.
+   * - DR-8
+     - A grid configuration of kind analog was held to need a locked
+       limits file of its own name.
+     - none
+     - No change. A trial configuration without one passed the lock
+       check.
+     - Pending with the drawn grid.
+   * - SR-1
+     - A common offset of every threshold (T1 = 45 ps, T15 = 325 ps)
+       passes step, DNL, INL and code_errors, yet 322 ps reads 14.
+     - serious
+     - Two conversions sit at -0.1 and 16.1 measured steps from zero and
+       must read 0 and 15 whatever the thresholds are. transfer also
+       prints the common offset in LSB.
+     - transfer ``code_errors`` at every corner.
+   * - SR-2
+     - START at 1.0 ns and dt above T15 at ss_cold let Q settle after
+       ARM falls when CLK has a short high time.
+     - serious
+     - The minimum CLK high time is 2.4 ns and every transfer run uses
+       it, with START alternating between 0.3 and 1.0 ns.
+     - transfer ``code_errors`` and ``valid_ns`` at every corner.
+   * - SR-3
+     - A period without START repeated the held code with valid high.
+     - serious
+     - en is sampled at the edge that opens a period and qualifies it,
+       and valid follows one edge later. A period without START must be
+       run with en low.
+     - The control logic's own testbench. The logic bench is pending.

@@ -1,0 +1,57 @@
+* ------------------------------------------------------------------
+* tdc_bias.spice  Trimmed bias for the starved delay lines
+* ------------------------------------------------------------------
+
+.subckt tdc_bias VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 VBN
+
+* ------------------------------------------------------------------
+* Reference (VDD - VGS)/R
+* ------------------------------------------------------------------
+
+XR1   VDD  ref   VSS  sky130_fd_pr__res_high_po  w=0.35 l=166                                         $ 8 uA at tt
+XMR   ref  ref   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=64  L=2    ad=18.56 as=18.56 pd=128.58 ps=128.58 $ eight trim units
+
+* ------------------------------------------------------------------
+* Trim legs
+* ------------------------------------------------------------------
+
+* One unit is W=8 L=2. Narrower legs lose up to 20 percent of their
+* current to the narrow-width effect, which breaks the binary weights,
+* so no leg is narrower than 8 um.
+
+XSF   sum  VDD   lf   VSS  sky130_fd_pr__nfet_01v8      W=24  L=0.15 ad=6.96  as=6.96  pd=48.58  ps=48.58  $ same drop as the trim switches
+XMF   lf   ref   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=192 L=2    ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 24 units, code 0 is 0.75 of code 8
+
+XS0   sum  TRIM0 l0   VSS  sky130_fd_pr__nfet_01v8      W=1   L=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ switch width follows its leg
+XM0   l0   ref   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=8   L=2    ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 1 unit
+
+XS1   sum  TRIM1 l1   VSS  sky130_fd_pr__nfet_01v8      W=2   L=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XM1   l1   ref   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=16  L=2    ad=4.64  as=4.64  pd=32.58  ps=32.58  $ 2 units
+
+XS2   sum  TRIM2 l2   VSS  sky130_fd_pr__nfet_01v8      W=4   L=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XM2   l2   ref   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=32  L=2    ad=9.28  as=9.28  pd=64.58  ps=64.58  $ 4 units
+
+XS3   sum  TRIM3 l3   VSS  sky130_fd_pr__nfet_01v8      W=8   L=0.15 ad=2.32  as=2.32  pd=16.58  ps=16.58
+XM3   l3   ref   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=64  L=2    ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 8 units
+
+* ------------------------------------------------------------------
+* PMOS mirror into the VBN diode
+* ------------------------------------------------------------------
+
+* Short L keeps VSG near 1 V, because the long-channel pfet_01v8
+* threshold is about 1 V and would starve the legs at 1.62 V.
+XMP1  sum  sum   VDD  VDD  sky130_fd_pr__pfet_01v8      W=48  L=0.5  ad=13.92 as=13.92 pd=96.58  ps=96.58
+XMP2  VBN  sum   VDD  VDD  sky130_fd_pr__pfet_01v8      W=96  L=0.5  ad=27.84 as=27.84 pd=192.58 ps=192.58 $ twice the sum, VBN 1.22 V at tt
+
+XMD   VBN  VBN   VSS  VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same L as the starvers
+
+* ------------------------------------------------------------------
+* VBN decoupling
+* ------------------------------------------------------------------
+
+* 6.4 pF, about 110 times the estimated 57 fF of starving gates. One
+* 3.2 pF cap moved t1 by 0.5 ps through the droop of VBN.
+XC1   VBN  VSS  sky130_fd_pr__cap_mim_m3_1  w=40 l=40
+XC2   VBN  VSS  sky130_fd_pr__cap_mim_m3_1  w=40 l=40
+
+.ends tdc_bias
