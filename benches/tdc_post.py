@@ -47,16 +47,21 @@ def _rows(path, columns):
     if header != columns:
         raise BenchDataError(f"{path}: header {header}, expected {columns}")
     for number, fields in enumerate(body, start=2):
-        if len(fields) != len(columns):
-            raise BenchDataError(f"{path}:{number}: {len(fields)} fields")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise BenchDataError(f"{path}:{number}: {error}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchDataError(f"{path}:{number}: not a finite number")
-        rows.append(dict(zip(columns, values)))
+        rows.append(dict(zip(columns, _numbers(path, number, fields, len(columns)))))
     return rows
+
+
+def _numbers(path, number, fields, count):
+    """The fields of one line as finite numbers, or an error naming the line."""
+    if len(fields) != count:
+        raise BenchDataError(f"{path}:{number}: {len(fields)} fields")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError as error:
+        raise BenchDataError(f"{path}:{number}: {error}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise BenchDataError(f"{path}:{number}: not a finite number")
+    return values
 
 
 def read_thresholds(path):
@@ -98,12 +103,7 @@ def read_wave(path):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != len(header):
-                raise BenchDataError(f"{path}:{number}: {len(fields)} fields")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError as error:
-                raise BenchDataError(f"{path}:{number}: {error}") from None
+            values = _numbers(path, number, fields, len(header))
             time.append(values[0])
             for name, value in zip(names, values[1:]):
                 columns[name].append(value)
@@ -227,7 +227,7 @@ def read_code(time, columns, when, vdd, bits):
 # Benches
 # ------------------------------------------------------------------
 
-def transfer(folder, b_enc_ns, read_ns, out=print):
+def transfer(folder, b_enc_ns, read_ns, high_ns, out=print):
     thresholds = read_thresholds(os.path.join(folder, "thresholds.txt"))
     conversions = read_conversions(os.path.join(folder, "conversions.txt"))
     time, columns = read_wave(os.path.join(folder, "wave.dat"))
@@ -252,6 +252,7 @@ def transfer(folder, b_enc_ns, read_ns, out=print):
     neg_errors = 0
     valid = []
     margins = []
+    decisions = []
     start_pin = vector(columns, "start")
     stop_pin = vector(columns, "stop")
     for index, row in enumerate(conversions):
@@ -268,8 +269,10 @@ def transfer(folder, b_enc_ns, read_ns, out=print):
         neg = value_at(time, vector(columns, "neg"), read_at) > vdd / 2
         if code != expected:
             code_errors += 1
-        if stop >= 0 and neg != (dt_ps < thresholds.get(0, -math.inf)):
-            neg_errors += 1
+        # NEG is judged only 0.1 LSB or more from its own threshold
+        if stop >= 0 and 0 in thresholds and abs(dt_ps - thresholds[0]) >= 0.1 * step:
+            if neg != (dt_ps < thresholds[0]):
+                neg_errors += 1
 
         settle = None
         if stop >= 0:
@@ -280,6 +283,7 @@ def transfer(folder, b_enc_ns, read_ns, out=print):
                 since = settled_since(time, values, stop, read_at, level, band)
                 settle = read_at if since is None else max(settle, since)
             valid.append((settle - stop) * 1e9 + b_enc_ns)
+            decisions.append(clk + high_ns * 1e-9 - settle)
 
         if index + 1 < len(conversions):
             next_start = pin_edge(time, start_pin, conversions[index + 1]["start_s"], vdd / 2)
@@ -294,6 +298,7 @@ def transfer(folder, b_enc_ns, read_ns, out=print):
     out(f"code_errors = {code_errors}")
     out(f"neg_errors = {neg_errors}")
     out(f"valid_ns = {max(valid):.4f}")
+    out(f"decision_margin_ps = {min(decisions) * 1e12:.1f}")
     out(f"reset_ps = {min(margins) * 1e12:.1f}")
 
 
@@ -367,8 +372,8 @@ def main(argv):
         return 2
     try:
         if argv[1] == "transfer":
-            b_enc, read_ns = timing_constants()
-            transfer(folder, b_enc, read_ns)
+            b_enc, read_ns, high_ns = timing_constants()
+            transfer(folder, b_enc, read_ns, high_ns)
         else:
             codes(folder)
     except BenchDataError as error:
@@ -378,7 +383,7 @@ def main(argv):
 
 
 def timing_constants():
-    """B_enc and the code read time, from the deck parameters' one source."""
+    """B_enc, the code read time and the CLK high time, from drivane.inc."""
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "drivane.inc")
     found = {}
     if not os.path.isfile(path):
@@ -389,7 +394,8 @@ def timing_constants():
             if len(fields) >= 3 and fields[0] == ".param":
                 found[fields[1]] = fields[2]
     try:
-        return parse_ns(found["b_enc"]), parse_ns(found["t_read"])
+        return (parse_ns(found["b_enc"]), parse_ns(found["t_read"]),
+                parse_ns(found["t_high"]))
     except KeyError as error:
         raise BenchDataError(f"{path}: no .param {error}") from None
 

@@ -212,7 +212,7 @@ save xcore.xgrid.xa40.outs xcore.xgrid.xa40.outp xcore.xgrid.xa41.outs xcore.xgr
 save xcore.xgrid.xa50.outs xcore.xgrid.xa50.outp xcore.xgrid.xa51.outs xcore.xgrid.xa51.outp xcore.xgrid.xa52.outs xcore.xgrid.xa52.outp xcore.xgrid.xa53.outs xcore.xgrid.xa53.outp
 tran 5p $&t_end
 
-* d_cosim without its .vvp runs on and reads every code as 0
+* A control logic that never ran leaves valid low and every code at 0
 let valid_level = vecmax(v(valid))
 if valid_level < half
   echo "transfer: valid never rose, so the control logic did not run"

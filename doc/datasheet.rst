@@ -47,10 +47,12 @@ block is a hand-written ngspice subcircuit under ``spice/``.
    * - tdc_line_start
      - Launch buffer, six starved stages and a dummy stage, a three-stage
        inverting tap buffer on every starved node, and a reset pull-up on
-       every starved node driven when IN falls.
+       every starved node driven when IN falls. In each stage the input
+       switch sits above the starving device (W = 0.82 um), so the node
+       between them rests at VSS and every conversion starts alike.
    * - tdc_line_stop
-     - The same launch buffer, four stages and a dummy stage, tap buffers
-       sized for six arbiters.
+     - The same launch buffer, four stages and a dummy stage, starving
+       devices of W = 1.5 um and tap buffers sized for six arbiters.
    * - tdc_arm
      - Two-stage tapered buffer from CLK to the 24 arbiter tails and
        precharge gates.

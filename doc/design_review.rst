@@ -64,7 +64,8 @@ The findings of both reviews are given in the following table.
      - serious
      - Starving widths are set on the lines bench for whole-stage delays
        of 4/3, with a ratio budget of 1.5 percent.
-     - lines row ``line_ratio`` at every corner and both temperature
+     - lines rows ``line_ratio`` at every corner (unmet at ss_cold and
+       ff_hot, pending) and ``line_ratio_temperature`` at both temperature
        ends, and the post-script test in which +3 percent gives -0.27 LSB
        at codes 4, 8 and 12.
    * - DR-5
@@ -74,7 +75,9 @@ The findings of both reviews are given in the following table.
      - Three corners, short conversions bracketed from the prediction
        and stopped at the decision, dummy cells with tied devices only,
        faults on short benches, and measured bench times.
-     - The bench table in the README, taken from a whole sign-off run.
+     - The bench table in the README, from a whole sign-off run on 8
+       cores: transfer 9 to 10 minutes a corner, 14 minutes for every
+       bench.
    * - DR-6
      - With one common arbiter offset the model never held a bubble, so
        a priority decoder passed the logic bench.
@@ -110,12 +113,15 @@ The findings of both reviews are given in the following table.
        ARM falls when CLK has a short high time.
      - serious
      - The minimum CLK high time is 2.4 ns and every transfer run uses
-       it, with START alternating between 0.3 and 1.0 ns.
-     - transfer ``code_errors`` and ``valid_ns`` at every corner.
+       it, with START alternating between 0.3 and 1.0 ns. The last Q
+       settling before CLK falls is printed as a margin.
+     - transfer ``code_errors`` and ``valid_ns`` at every corner, and the
+       own row ``decision_margin`` (60 ps at ss_cold).
    * - SR-3
      - A period without START repeated the held code with valid high.
      - serious
      - en is sampled at the edge that opens a period and qualifies it,
        and valid follows one edge later. A period without START must be
        run with en low.
-     - The control logic's own testbench. The logic bench is pending.
+     - The control logic's own testbench (en low for a period gives
+       valid low one edge later). The logic bench is pending.

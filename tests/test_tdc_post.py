@@ -13,6 +13,7 @@ import tdc_post  # noqa: E402
 VDD = 1.8
 B_ENC = 1.5
 READ_NS = 4.9
+HIGH_NS = 2.4
 PERIOD = 5e-9
 STEP = 1e-12
 
@@ -143,9 +144,20 @@ def figures(lines):
     return found
 
 
+def both_orders(tmp_path, first, second, **options):
+    """Two runs whose conversions settle in the given lags, in both orders."""
+    folders = []
+    for name, settle in (("a", first), ("b", second)):
+        folder = tmp_path / name
+        folder.mkdir()
+        write_transfer(folder, [(50, -1), (290, -1)], ideal(), [2, 14], settle, **options)
+        folders.append(folder)
+    return folders
+
+
 def run_transfer(folder):
     lines = []
-    tdc_post.transfer(str(folder), B_ENC, READ_NS, out=lines.append)
+    tdc_post.transfer(str(folder), B_ENC, READ_NS, HIGH_NS, out=lines.append)
     return figures(lines)
 
 
@@ -207,17 +219,19 @@ def test_settling_of_a_rising_and_a_falling_edge():
 
 
 def test_valid_time_takes_the_slowest_conversion_in_either_order(tmp_path):
-    table = ideal()
-    first = tmp_path / "a"
-    second = tmp_path / "b"
-    first.mkdir()
-    second.mkdir()
-    write_transfer(first, [(50, -1), (290, -1)], table, [2, 14], [0.3e-9, 0.7e-9])
-    write_transfer(second, [(50, -1), (290, -1)], table, [2, 14], [0.7e-9, 0.3e-9])
-    for folder in (first, second):
+    for folder in both_orders(tmp_path, [0.3e-9, 0.7e-9], [0.7e-9, 0.3e-9]):
         found = run_transfer(folder)
         # last Q reaches 90 percent 0.9 * 20 ps after it starts to move
         assert found["valid_ns"][0] == pytest.approx(0.7 + 0.018 + B_ENC, abs=2e-3)
+
+
+def test_decision_margin_is_clk_fall_less_the_last_settling(tmp_path):
+    first, second = both_orders(tmp_path, [0.3e-9, 1.2e-9], [1.2e-9, 0.3e-9])
+    # start 0.5 ns, stop pin 20 ps after the nominal stop, settled 18 ps into the edge
+    for folder, dt in ((first, 290), (second, 50)):
+        found = run_transfer(folder)
+        settled = 0.5 + dt * 1e-3 + 0.020 + 1.2 + 0.018
+        assert found["decision_margin_ps"][0] == pytest.approx((2.4 - settled) * 1000, abs=2)
 
 
 def test_reset_margin_is_the_next_start_less_the_last_rest(tmp_path):
@@ -230,19 +244,15 @@ def test_reset_margin_is_the_next_start_less_the_last_rest(tmp_path):
 
 
 def test_reset_margin_takes_the_slower_node_in_either_order(tmp_path):
-    table = ideal()
-    first = tmp_path / "a"
-    second = tmp_path / "b"
-    first.mkdir()
-    second.mkdir()
-    write_transfer(first, [(50, -1), (290, -1)], table, [2, 14], [0.3e-9] * 2,
-                   rest_low_ns=0.9, rest_high_ns=0.2)
-    write_transfer(second, [(50, -1), (290, -1)], table, [2, 14], [0.3e-9] * 2,
-                   rest_low_ns=0.2, rest_high_ns=0.9)
-    low = run_transfer(first)["reset_ps"][0]
-    high = run_transfer(second)["reset_ps"][0]
-    assert low == pytest.approx((5.52 - 3.518) * 1000, abs=2)
-    assert high == pytest.approx(low, abs=2)
+    margins = []
+    for name, low_ns, high_ns in (("a", 0.9, 0.2), ("b", 0.2, 0.9)):
+        folder = tmp_path / name
+        folder.mkdir()
+        write_transfer(folder, [(50, -1), (290, -1)], ideal(), [2, 14], [0.3e-9] * 2,
+                       rest_low_ns=low_ns, rest_high_ns=high_ns)
+        margins.append(run_transfer(folder)["reset_ps"][0])
+    assert margins[0] == pytest.approx((5.52 - 3.518) * 1000, abs=2)
+    assert margins[1] == pytest.approx(margins[0], abs=2)
 
 
 def test_reset_margin_is_negative_when_a_node_is_late(tmp_path):
@@ -261,6 +271,22 @@ def test_code_errors_count_a_wrong_code_and_fixed_codes(tmp_path):
     found = run_transfer(tmp_path)
     assert found["code_errors"][0] == 2
     assert found["dnl_lsb"] == pytest.approx([0.0, 0.0], abs=1e-9)
+
+
+def test_neg_is_judged_only_away_from_its_threshold(tmp_path):
+    table = ideal()
+    table[0] = -1.5
+    near = tmp_path / "near"
+    far = tmp_path / "far"
+    near.mkdir()
+    far.mkdir()
+    # NEG reads 0 in every conversion of the synthetic wave
+    write_transfer(near, [(-1.0, 0), (290, -1)], table, [0, 14], [0.3e-9] * 2)
+    write_transfer(far, [(-4.0, 0), (290, -1)], table, [0, 14], [0.3e-9] * 2)
+    write_thresholds(near, table)
+    write_thresholds(far, table)
+    assert run_transfer(near)["neg_errors"] == [0]
+    assert run_transfer(far)["neg_errors"] == [1]
 
 
 # ------------------------------------------------------------------

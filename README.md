@@ -36,16 +36,39 @@ encoder in SystemVerilog turns the grid into the code. The datasheet is
 
 ## Results
 
-The figures in the following table come from the schematic (every analog
-block as transistors with junction areas and estimated wire loads, the
-control logic in Verilator through d_cosim). The arbiter grid is not drawn
-yet, so no figure comes from an extracted layout and none from the model.
-Each figure names the `signoff sim` run that made it (bench and corner).
+Every figure below comes from the schematic: every analog block as
+transistors with junction areas and estimated wire loads, and the control
+logic in Verilator through d_cosim. The arbiter grid is not drawn yet, so
+no figure comes from an extracted layout, and none comes from the model.
+All figures are from one `signoff run signoff/drivane.toml` of commit
+5b6c59b, except the decision margin, which its post script computed
+afterwards from the same run's transfer data. The schematic is
+simulated at each corner in the following table.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Wrong codes in 18 conversions at 200 MS/s | 0 | 0 | 0 | 0 | transfer |
+| Step (ps) | 13 to 28, and 19 to 21 at tt | 19.89 | 27.83 | 15.10 | transfer |
+| DNL, least and greatest (LSB) | +-0.5 at tt | -0.05, +0.04 | -0.25, +0.10 | -0.14, +0.23 | transfer |
+| INL, least and greatest (LSB) | +-1 at tt | 0.00, +0.05 | -0.12, +0.24 | -0.12, +0.18 | transfer |
+| Common threshold offset (LSB) | | +0.28 | +0.53 | +0.06 | transfer |
+| Code valid after STOP (ns) | 3.5 | 2.24 | 2.57 | 2.07 | transfer |
+| Reset margin before the next START (ps) | 0 or more | 834 | 597 | 934 | transfer |
+| Last decision before CLK falls (ps) | 0 or more (own) | 459 | 60 | 672 | transfer |
+| Analog power at 200 MS/s (mW) | 3 at tt | 0.94 | 0.73 | 1.23 | transfer |
+| Mismatch samples with no missing code | 19 of 20 | | 20 of 20 | | codes |
+| t1/t2 error (%) | +-1.5 (own) | -0.11 | +2.50 | -2.23 | lines |
+| Arbiter decision, 2 ps apart (ps) | 1000 (own) | 342 | 598 | 234 | grid |
+
+The step at ss_cold lies 0.17 ps inside its limit, because t1/t2 drifts
+by +2.5 percent there (design note 2.6). At tt the lines' ratio error
+is +0.78 percent at -20 C and -1.16 percent at 85 C. The threshold
+search and the back-to-back conversions use a 5 ps time step, and the
+thresholds are bisected to 1 ps.
 
 The held trim code is 8 (TRIM3..TRIM0 = 1000). The trim bench finds it at
-tt as the code whose step lies nearest 20 ps (20.16 ps, run `trim` at tt).
+tt as the code whose step lies nearest 20 ps (19.92 ps in the trim bench of
+the same run).
 Rows that are not met yet, and parts that are not built, are listed with
 their reasons in [signoff/pending](signoff/pending), which CI prints.
 
@@ -84,7 +107,18 @@ The benches and their CPU time per run are given in the following table,
 measured with `signoff sim` on this machine (8 cores, one ngspice thread a
 run, other runs in parallel).
 
-BENCH_TABLE
+| Bench | Kind | What it runs | Time a run (s) |
+|---|---|---|---|
+| transfer | deck, post | Prediction conversion, threshold search (33 to 36 conversions), 18 conversions back to back | tt 583, ss_cold 618, ff_hot 552 |
+| codes | deck, post | Prediction, one conversion a code centre, bisection for a code not seen | ss_cold 215 a sample (391 at most, 20 samples), tt 157 |
+| lines | deck | Both lines launched together into the armed grid | 12 to 17 |
+| bias | deck | Operating point at all 16 trim codes | 1 to 3 |
+| grid | deck | ARM and the grid from tap drivers, offset bisection, two periods | tt 61, ss_cold 50 |
+| trim | command | Bisection over the trim codes at tt | 78 |
+
+The whole sign-off run took 14 minutes for its benches and 16 s for the
+planted faults, on 8 cores. The codes time at tt is from `signoff sim`
+without mismatch.
 
 ## Files
 
