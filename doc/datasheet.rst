@@ -205,9 +205,10 @@ drives four arbiters and every stop tap six.
 
 The trim code is chosen once at the typical corner for a 20 ps step and
 is then held at every corner. Codes 0 to 15 set the line current from
-0.79 to 1.17 of its value at code 8, which moves the step at typical from
-23.8 to 18.1 ps (the trim bench at tt, schematic, step taken as
-(T15 - T1)/14 from the tap delays). The held code is 8.
+0.79 to 1.17 of its value at code 8 (bias bench at tt), which moves the
+step at typical from 23.5 to 17.9 ps (trim bench at tt, step taken as
+(T15 - T1)/14 from the tap delays). Both figures are from the schematic
+in the sign-off run of commit 456fda0. The held code is 8.
 
 5 Changes from the 45 nm design
 ===============================
@@ -219,10 +220,11 @@ Modulation" (section Architecture and Implementation, Fig. 4). That TDC ran
 from 1.1 V with a 2 ps step in a 5-bit mode and a 5 ps step in a 4-bit
 mode. Only the TDC is ported.
 
-The step is coarser. A SKY130 1.8 V inverter delays an edge by 40 to 50 ps
-at the slow corner, so the 20 ps step is reached by stages of 80 and 60 ps
-whose difference is the step. A 5 ps step would need a stage difference
-that the mismatch of these devices does not hold across the grid.
+The step is coarser. A stage of these lines cannot go below about 45 ps
+even at full current (lines bench, schematic, first cut of the lines), so
+the 20 ps step is reached by stages of 80 and 60 ps whose difference is
+the step. A 5 ps step would need a stage difference that the mismatch of
+these devices does not hold across the grid.
 
 Only the 4-bit mode is built. The 5-bit mode needs a second arbiter
 arrangement and a finer step, and is left for a later version.
@@ -231,4 +233,5 @@ The arbiter is sized for SKY130. Its input pair is 1 um wide and forms the
 tap load for which the lines are sized, and each decision node drives an
 inverter ahead of the set-reset latch, because a latch directly on the
 decision nodes loaded them by its held state and moved the arbiter's
-offset by about 1.3 ps with the previous decision.
+offset by about 1.3 ps with the previous decision (grid bench at tt,
+schematic, first cut of the arbiter).

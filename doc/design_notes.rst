@@ -34,7 +34,7 @@ of saturation. The mirror now uses L = 0.5 um with wide devices.
 
 The PMOS mirror and the short VBN diode compress the trim to 0.79 to 1.17
 of the nominal current instead of 0.75 to 1.25. At tt this still moves the
-step from 23.8 ps (code 0) to 18.1 ps (code 15), about 0.4 ps a code,
+step from 23.5 ps (code 0) to 17.9 ps (code 15), about 0.4 ps a code,
 which covers the 20 ps target with margin. No change.
 
 2 Delay lines

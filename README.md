@@ -40,10 +40,9 @@ Every figure below comes from the schematic: every analog block as
 transistors with junction areas and estimated wire loads, and the control
 logic in Verilator through d_cosim. The arbiter grid is not drawn yet, so
 no figure comes from an extracted layout, and none comes from the model.
-All figures are from one `signoff run signoff/drivane.toml` of commit
-5b6c59b, except the decision margin, which its post script computed
-afterwards from the same run's transfer data. The schematic is
-simulated at each corner in the following table.
+All figures are from the `signoff run signoff/drivane.toml` that `.ci/run`
+made on a clean clone of commit 456fda0. The schematic is simulated at each
+corner in the following table.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -103,9 +102,10 @@ decks take the control logic through Verilator (see the design notes).
 
 ## Benches
 
-The benches and their CPU time per run are given in the following table,
-measured with `signoff sim` on this machine (8 cores, one ngspice thread a
-run, other runs in parallel).
+The benches and their time per run are given in the following table.
+Each time is a run's wall time in the sign-off run of commit 5b6c59b,
+which ran the same benches on 8 cores with up to eight runs at once and
+one ngspice thread a run, so it stands for the run's CPU time.
 
 | Bench | Kind | What it runs | Time a run (s) |
 |---|---|---|---|
@@ -116,9 +116,9 @@ run, other runs in parallel).
 | grid | deck | ARM and the grid from tap drivers, offset bisection, two periods | tt 61, ss_cold 50 |
 | trim | command | Bisection over the trim codes at tt | 78 |
 
-The whole sign-off run took 14 minutes for its benches and 16 s for the
-planted faults, on 8 cores. The codes time at tt is from `signoff sim`
-without mismatch.
+The codes time at tt is from `signoff sim` without mismatch. In the CI
+run of the results above, the benches took 14 minutes, the planted faults
+11 s and the whole of `.ci/run` 14.4 minutes on 8 cores.
 
 ## Files
 
