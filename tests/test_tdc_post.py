@@ -144,13 +144,13 @@ def figures(lines):
     return found
 
 
-def both_orders(tmp_path, first, second, **options):
+def both_orders(tmp_path, first, second):
     """Two runs whose conversions settle in the given lags, in both orders."""
     folders = []
     for name, settle in (("a", first), ("b", second)):
         folder = tmp_path / name
         folder.mkdir()
-        write_transfer(folder, [(50, -1), (290, -1)], ideal(), [2, 14], settle, **options)
+        write_transfer(folder, [(50, -1), (290, -1)], ideal(), [2, 14], settle)
         folders.append(folder)
     return folders
 
@@ -283,8 +283,6 @@ def test_neg_is_judged_only_away_from_its_threshold(tmp_path):
     # NEG reads 0 in every conversion of the synthetic wave
     write_transfer(near, [(-1.0, 0), (290, -1)], table, [0, 14], [0.3e-9] * 2)
     write_transfer(far, [(-4.0, 0), (290, -1)], table, [0, 14], [0.3e-9] * 2)
-    write_thresholds(near, table)
-    write_thresholds(far, table)
     assert run_transfer(near)["neg_errors"] == [0]
     assert run_transfer(far)["neg_errors"] == [1]
 
