@@ -165,7 +165,11 @@ In ngspice a vector made with ``let`` while a transient plot is current
 belongs to that plot and is gone once the next analysis runs. The threshold
 search lost its loop state after its first conversion. Every vector that
 outlives a run is now made in the const plot at the top of its control
-block. Note also that ``vector(n)`` holds 0 to n - 1, not zeros.
+block. Note also that ``vector(n)`` holds 0 to n - 1, not zeros, which
+started the first back-to-back source at 1 V, and that ``compose``
+folds the values "1 -1" into one expression, which shortened the vector
+of approach sides. The sources are now built from zeroed vectors and the
+side is taken from the period's parity.
 
 4.4 Time step and run time
 --------------------------
