@@ -6,9 +6,9 @@ PYTHON  ?= python3
 BUILD   := build
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: all test signoff clean
+.PHONY: all layout test signoff clean
 
-all: $(BUILD)/tdc_ctrl_cosim.so
+all: $(BUILD)/tdc_ctrl_cosim.so layout
 
 # Control logic for d_cosim, through Verilator (vlnggen writes into the
 # folder it runs in, named after its first .v file)
@@ -30,6 +30,20 @@ test: all $(BUILD)/tdc_ctrl_tb.vvp
 	$(PYTHON) -m pytest -q tests
 	vvp -n $(BUILD)/tdc_ctrl_tb.vvp | tee $(BUILD)/tdc_ctrl_tb.log
 	grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/tdc_ctrl_tb.log
+
+# ------------------------------------------------------------------
+# Drawn arbiter grid
+# ------------------------------------------------------------------
+
+LAYOUT_GDS := $(BUILD)/layout/tdc_grid.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/tdc_grid.tcl
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tdc_grid.tcl < /dev/null > $(BUILD)/layout/tdc_grid.log 2>&1
+	test -s $@
 
 # ------------------------------------------------------------------
 # Sign-off, every configuration

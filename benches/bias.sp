@@ -13,9 +13,9 @@ Vt3   t3   0  {b3*vdd}
 
 Xbias vdd 0 t0 t1 t2 t3 vbn tdc_bias
 
-* replica of a stop-line starving device, drain held at mid-supply
+* replica of a line starving device, drain held at mid-supply
 Vdrain drain 0 {vdd/2}
-Xrep  drain vbn 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xrep  drain vbn 0 0 sky130_fd_pr__nfet_01v8 W=6.6 L=0.5 ad=1.914 as=1.914 pd=13.78 ps=13.78
 
 .control
 let current = vector(16)

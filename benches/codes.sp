@@ -48,7 +48,7 @@ while c < 16
   if trial + tap_stop[3] > tap_start[5]
     let t_end = t_start + trial + tap_stop[3] + 0.7n
   end
-  let pts[6] = t_end
+  let pts[6] = t_end + 1n
   alter @VSTART[pwl] = pts
   let pts[2] = t_start + trial
   let pts[4] = t_start + trial + t_edge

@@ -28,19 +28,19 @@ Vclk   clksrc 0 PWL(0 0 {t0} 0 {t0+edge} {vdd} {t0+2.5n} {vdd} {t0+2.5n+edge} 0
 +                   {t0+5n} 0 {t0+5n+edge} {vdd} {t0+7.5n} {vdd} {t0+7.5n+edge} 0)
 Rclk   clksrc clk 200
 
+.include $ROOT/spice/tdc_arm.spice
 XARM   vddg 0 clk arm tdc_arm
-XCARM  arm 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3    $ ARM wire, about 40 fF
 
 * ------------------------------------------------------------------
 * Tap drivers
 * ------------------------------------------------------------------
 
-* A small inverter stands for the falling line node, then the tap buffer.
+* The two inverters of a line's tap buffer, driven from a sharp edge.
 .subckt tap_driver VDD VSS IN TAP scale=1
-XMP1  node IN   VDD VDD sky130_fd_pr__pfet_01v8 W=1             L=0.15 ad=0.29            as=0.29            pd=2.58                ps=2.58                 $ weak, for a slow line-like edge
-XMN1  node IN   VSS VSS sky130_fd_pr__nfet_01v8 W=0.5           L=0.15 ad=0.145           as=0.145           pd=1.58                ps=1.58
-XMP2  TAP  node VDD VDD sky130_fd_pr__pfet_01v8 W={2*scale}     L=0.15 ad={2*scale*0.29}  as={2*scale*0.29}  pd={2*(2*scale+0.29)} ps={2*(2*scale+0.29)}  $ 1.5x on stop taps for six loads
-XMN2  TAP  node VSS VSS sky130_fd_pr__nfet_01v8 W={1*scale}     L=0.15 ad={1*scale*0.29}  as={1*scale*0.29}  pd={2*(1*scale+0.29)} ps={2*(1*scale+0.29)}
+XMP1  node IN   VDD VDD sky130_fd_pr__pfet_01v8 W=1             L=0.15 ad=0.29              as=0.29              pd=2.58                  ps=2.58                   $ as the lines' tap input
+XMN1  node IN   VSS VSS sky130_fd_pr__nfet_01v8 W=3             L=0.15 ad=0.87              as=0.87              pd=6.58                  ps=6.58
+XMP2  TAP  node VDD VDD sky130_fd_pr__pfet_01v8 W={6*scale}     L=0.15 ad={6*scale*0.29}    as={6*scale*0.29}    pd={2*(6*scale+0.29)}    ps={2*(6*scale+0.29)}     $ 1.5x on stop taps for six loads
+XMN2  TAP  node VSS VSS sky130_fd_pr__nfet_01v8 W={1.5*scale}   L=0.15 ad={1.5*scale*0.29}  as={1.5*scale*0.29}  pd={2*(1.5*scale+0.29)}  ps={2*(1.5*scale+0.29)}
 .ends tap_driver
 
 * START and STOP, one source a tap
@@ -51,7 +51,7 @@ V1 OUT 0 PWL(0 0 {t0+lead+delay+skew1} 0 {t0+lead+delay+skew1+edge} {vdd} {t0+le
 +            {t0+5n+lead+delay+skew2} 0 {t0+5n+lead+delay+skew2+edge} {vdd} {t0+5n+lead+width} {vdd} {t0+5n+lead+width+edge} 0)
 .ends edge_source
 
-* start taps, four arbiters and about 5 fF of wire each
+* start taps, four arbiters each
 XVS0 ss0 edge_source delay={cs0}
 RS0 ss0 ds0 200
 XVS1 ss1 edge_source delay={cs1}
@@ -70,14 +70,8 @@ XDS2 vdd 0 ds2 s2 tap_driver scale=1
 XDS3 vdd 0 ds3 s3 tap_driver scale=1
 XDS4 vdd 0 ds4 s4 tap_driver scale=1
 XDS5 vdd 0 ds5 s5 tap_driver scale=1
-XCS0 s0 0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XCS1 s1 0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XCS2 s2 0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XCS3 s3 0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XCS4 s4 0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XCS5 s5 0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 
-* stop taps, six arbiters and about 8 fF of wire each
+* stop taps, six arbiters each
 XVP0 sp0 edge_source delay={cp0} skew1={skew1} skew2={skew2}
 RP0 sp0 dp0 200
 XVP1 sp1 edge_source delay={cp1} skew1={skew1} skew2={skew2}
@@ -90,10 +84,6 @@ XDP0 vdd 0 dp0 p0 tap_driver scale=1.5
 XDP1 vdd 0 dp1 p1 tap_driver scale=1.5
 XDP2 vdd 0 dp2 p2 tap_driver scale=1.5
 XDP3 vdd 0 dp3 p3 tap_driver scale=1.5
-XCP0 p0 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
-XCP1 p1 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
-XCP2 p2 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
-XCP3 p3 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 
 * ------------------------------------------------------------------
 * Grid and encoder input loads
@@ -152,7 +142,7 @@ save v(vdd) v(clk) v(arm) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5)
 * because reset starts a new plot and the old vectors go out of scope.
 
 * align the taps of each line to S0 and P0
-tran 5p 1.5n
+tran 5p 2.5n
 let half = v(vdd)[0]/2
 set half = "$&half"
 meas tran ts when v(s0)=$half rise=1
@@ -168,21 +158,23 @@ foreach j 1 2 3
   alterparam cp$j = $&trim
 end
 let skew0 = tp - ts
-let lo    = -3e-12 - skew0
-let hi    = 3e-12 - skew0
+let lo    = -12e-12 - skew0
+let hi    = 12e-12 - skew0
 set skew0 = "$&skew0"
 set lo    = "$&lo"
 set hi    = "$&hi"
-set dlo   = "-3e-12"
-set dhi   = "3e-12"
+set dlo   = "-12e-12"
+set dhi   = "12e-12"
 
 * offset of XA00: tap difference (P0 minus S0) at which Q00 flips
-repeat 5
+* Each run lasts until just before ARM falls, so that a slow decision
+* near the offset is read and not taken for a lost one.
+repeat 7
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
   alterparam skew1 = $mid
   reset
-  tran 5p 1.5n
+  tran 5p 2.5n
   meas tran ts when v(s0)=$half rise=1
   meas tran tp when v(p0)=$half rise=1
   let diff = tp - ts
@@ -256,7 +248,11 @@ foreach i 0 1 2 3 4 5
     end
   end
 end
+* A wrong decision has no settling time, so it sets the figure past any limit
 let decide_ps = decide*1e12
+if ok = 0
+  let decide_ps = 1e5
+end
 let hold_ok   = ok
 echo "decide_ps = $&decide_ps"
 echo "hold_ok = $&hold_ok"

@@ -4,6 +4,7 @@ Drivane lines: tap timing of both delay lines
 * ------------------------------------------------------------------
 
 .include $ROOT/benches/drivane.inc
+.include $ROOT/spice/tdc_front.spice
 .include $ROOT/spice/tdc_core.spice
 
 .option klu
@@ -84,6 +85,10 @@ let errors = vector(2)
 let errors[0] = error_start
 let errors[1] = error_stop
 let spacing_err_pct = vecmax(errors)
+let spacing_ok = 0
+if spacing_err_pct < 5
+  let spacing_ok = 1
+end
 
 * the global reset makes the last tap to fall any one of them
 let resets = vector(10)
@@ -104,6 +109,7 @@ echo "t2_ps = $&t2_ps"
 echo "ratio_err_pct = $&ratio_err_pct"
 echo "step_ps = $&step_ps"
 echo "spacing_err_pct = $&spacing_err_pct"
+echo "spacing_ok = $&spacing_ok"
 echo "offset_ps = $&offset_ps"
 echo "reset_ps = $&reset_ps"
 .endc

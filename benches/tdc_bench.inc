@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 
 .include $ROOT/benches/drivane.inc
-.include $ROOT/spice/tdc_core.spice
+.include $ROOT/spice/tdc_front.spice
 
 * KLU gave the same thresholds as the default solver in 20 percent less time
 .option klu
@@ -44,19 +44,51 @@ VEN    en    0 {vdd}
 * ------------------------------------------------------------------
 * Core and control logic
 * ------------------------------------------------------------------
+* The two halves of tdc_core stand at the top level, so that the grid's
+* inner nodes are named from its own instance. signoff renames
+* xgrid.xa00.qs to xgrid.xa00_qs once the grid is extracted, but not a
+* path that starts at a parent.
 
-XCORE vdd 0 clk start stop trim0 trim1 trim2 trim3
+XFRONT vdd 0 clk start stop trim0 trim1 trim2 trim3
++ arm s0 s1 s2 s3 s4 s5 p0 p1 p2 p3                 tdc_front
+XGRID  vdd 0 arm s0 s1 s2 s3 s4 s5 p0 p1 p2 p3
 + q00 q01 q02 q03 q10 q11 q12 q13 q20 q21 q22 q23
-+ q30 q31 q32 q33 q40 q41 q42 q43 q50 q51 q52 q53 tdc_core
++ q30 q31 q32 q33 q40 q41 q42 q43 q50 q51 q52 q53 tdc_grid
+
+* Encoder inputs and their route from the grid's edge
+CQ00 q00 0 5f
+CQ01 q01 0 5f
+CQ02 q02 0 5f
+CQ03 q03 0 5f
+CQ10 q10 0 5f
+CQ11 q11 0 5f
+CQ12 q12 0 5f
+CQ13 q13 0 5f
+CQ20 q20 0 5f
+CQ21 q21 0 5f
+CQ22 q22 0 5f
+CQ23 q23 0 5f
+CQ30 q30 0 5f
+CQ31 q31 0 5f
+CQ32 q32 0 5f
+CQ33 q33 0 5f
+CQ40 q40 0 5f
+CQ41 q41 0 5f
+CQ42 q42 0 5f
+CQ43 q43 0 5f
+CQ50 q50 0 5f
+CQ51 q51 0 5f
+CQ52 q52 0 5f
+CQ53 q53 0 5f
 
 * Every latch starts at Q = 0. The operating point otherwise leaves the
 * symmetric latches near VDD/2, and a Q bit that starts there never
 * reaches the control logic as a clean edge.
-.ic v(xcore.xgrid.xa00.qs)=0 v(xcore.xgrid.xa01.qs)=0 v(xcore.xgrid.xa02.qs)=0 v(xcore.xgrid.xa03.qs)=0
-.ic v(xcore.xgrid.xa10.qs)=0 v(xcore.xgrid.xa11.qs)=0 v(xcore.xgrid.xa12.qs)=0 v(xcore.xgrid.xa13.qs)=0
-.ic v(xcore.xgrid.xa20.qs)=0 v(xcore.xgrid.xa21.qs)=0 v(xcore.xgrid.xa22.qs)=0 v(xcore.xgrid.xa23.qs)=0
-.ic v(xcore.xgrid.xa30.qs)=0 v(xcore.xgrid.xa31.qs)=0 v(xcore.xgrid.xa32.qs)=0 v(xcore.xgrid.xa33.qs)=0
-.ic v(xcore.xgrid.xa40.qs)=0 v(xcore.xgrid.xa41.qs)=0 v(xcore.xgrid.xa42.qs)=0 v(xcore.xgrid.xa43.qs)=0
-.ic v(xcore.xgrid.xa50.qs)=0 v(xcore.xgrid.xa51.qs)=0 v(xcore.xgrid.xa52.qs)=0 v(xcore.xgrid.xa53.qs)=0
+.ic v(xgrid.xa00.qs)=0 v(xgrid.xa01.qs)=0 v(xgrid.xa02.qs)=0 v(xgrid.xa03.qs)=0
+.ic v(xgrid.xa10.qs)=0 v(xgrid.xa11.qs)=0 v(xgrid.xa12.qs)=0 v(xgrid.xa13.qs)=0
+.ic v(xgrid.xa20.qs)=0 v(xgrid.xa21.qs)=0 v(xgrid.xa22.qs)=0 v(xgrid.xa23.qs)=0
+.ic v(xgrid.xa30.qs)=0 v(xgrid.xa31.qs)=0 v(xgrid.xa32.qs)=0 v(xgrid.xa33.qs)=0
+.ic v(xgrid.xa40.qs)=0 v(xgrid.xa41.qs)=0 v(xgrid.xa42.qs)=0 v(xgrid.xa43.qs)=0
+.ic v(xgrid.xa50.qs)=0 v(xgrid.xa51.qs)=0 v(xgrid.xa52.qs)=0 v(xgrid.xa53.qs)=0
 
 .include $ROOT/benches/tdc_cosim.inc

@@ -25,6 +25,7 @@ POSITION = {
 }
 
 SETTLE_BAND = 0.1      # share of the supply around a settled level
+NARROW_LSB  = 0.3      # least code width in LSB that passes
 
 
 class BenchDataError(Exception):
@@ -354,12 +355,18 @@ def codes(folder, out=print):
         if code != row["code"] or not 0 <= code < CODES:
             raise BenchDataError(f"codes.txt: code {row['code']}")
         seen.add(code)
-    step = (predicted[THRESHOLDS] - predicted[1]) / (THRESHOLDS - 1)
-    widths = code_widths(predicted, step)
+
+    step, _, inl = linearity(predicted)
+    narrowest = min(code_widths(predicted, step))
+    worst = max(inl, key=abs)
     missing = sorted(set(range(CODES)) - seen)
+
     print(f"codes seen {sorted(seen)}  missing {missing}")
     out(f"no_missing = {0 if missing else 1}")
-    out(f"narrowest_code_lsb = {min(widths):.4f}")
+    out(f"narrowest_code_lsb = {narrowest:.4f}")
+    out(f"narrow_ok = {1 if narrowest >= NARROW_LSB else 0}")
+    out(f"step_ps = {step:.3f}")
+    out(f"inl_worst_lsb = {worst:+.4f}")
 
 
 def main(argv):

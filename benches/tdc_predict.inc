@@ -24,8 +24,8 @@ let pts = vector(8)
 let tap_start = vector(6)
 let tap_stop = vector(4)
 let predicted = vector(16)
-save start stop xcore.s0 xcore.s1 xcore.s2 xcore.s3 xcore.s4 xcore.s5
-+ xcore.p0 xcore.p1 xcore.p2 xcore.p3
+save start stop s0 s1 s2 s3 s4 s5
++ p0 p1 p2 p3
 + q00 q01 q02 q03 q10 q11 q12 q13 q20 q21 q22 q23
 + q30 q31 q32 q33 q40 q41 q42 q43 q50 q51 q52 q53
 + code0 code1 code2 code3 neg
@@ -39,7 +39,7 @@ let pts[2] = t_start
 let pts[3] = 0
 let pts[4] = t_start + t_edge
 let pts[5] = supply
-let pts[6] = t_end
+let pts[6] = t_end + 1n
 let pts[7] = supply
 alter @VSTART[pwl] = pts
 let pts[2] = t_start + dt
@@ -53,13 +53,13 @@ meas tran start_pin when v(start)=$&half rise=1
 meas tran stop_pin when v(stop)=$&half rise=1
 let i = 0
 while i < 6
-  meas tran tap when v(xcore.s$&i)=$&half rise=1
+  meas tran tap when v(s$&i)=$&half rise=1
   let tap_start[i] = tap - start_pin
   let i = i + 1
 end
 let j = 0
 while j < 4
-  meas tran tap when v(xcore.p$&j)=$&half rise=1
+  meas tran tap when v(p$&j)=$&half rise=1
   let tap_stop[j] = tap - stop_pin
   let j = j + 1
 end

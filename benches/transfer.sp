@@ -65,7 +65,7 @@ while k < 16
   if trial > 0
     let t_end = t_end + trial
   end
-  let pts[6] = t_end
+  let pts[6] = t_end + 1n
   alter @VSTART[pwl] = pts
   let pts[2] = t_start + trial
   let pts[4] = t_start + trial + t_edge
@@ -204,12 +204,12 @@ alter @VSTOP[pwl] = stop_points
 
 let t_end = t_clk0 + count*t_period
 save vdd vdd#branch valid
-save xcore.xgrid.xa00.outs xcore.xgrid.xa00.outp xcore.xgrid.xa01.outs xcore.xgrid.xa01.outp xcore.xgrid.xa02.outs xcore.xgrid.xa02.outp xcore.xgrid.xa03.outs xcore.xgrid.xa03.outp
-save xcore.xgrid.xa10.outs xcore.xgrid.xa10.outp xcore.xgrid.xa11.outs xcore.xgrid.xa11.outp xcore.xgrid.xa12.outs xcore.xgrid.xa12.outp xcore.xgrid.xa13.outs xcore.xgrid.xa13.outp
-save xcore.xgrid.xa20.outs xcore.xgrid.xa20.outp xcore.xgrid.xa21.outs xcore.xgrid.xa21.outp xcore.xgrid.xa22.outs xcore.xgrid.xa22.outp xcore.xgrid.xa23.outs xcore.xgrid.xa23.outp
-save xcore.xgrid.xa30.outs xcore.xgrid.xa30.outp xcore.xgrid.xa31.outs xcore.xgrid.xa31.outp xcore.xgrid.xa32.outs xcore.xgrid.xa32.outp xcore.xgrid.xa33.outs xcore.xgrid.xa33.outp
-save xcore.xgrid.xa40.outs xcore.xgrid.xa40.outp xcore.xgrid.xa41.outs xcore.xgrid.xa41.outp xcore.xgrid.xa42.outs xcore.xgrid.xa42.outp xcore.xgrid.xa43.outs xcore.xgrid.xa43.outp
-save xcore.xgrid.xa50.outs xcore.xgrid.xa50.outp xcore.xgrid.xa51.outs xcore.xgrid.xa51.outp xcore.xgrid.xa52.outs xcore.xgrid.xa52.outp xcore.xgrid.xa53.outs xcore.xgrid.xa53.outp
+save xgrid.xa00.outs xgrid.xa00.outp xgrid.xa01.outs xgrid.xa01.outp xgrid.xa02.outs xgrid.xa02.outp xgrid.xa03.outs xgrid.xa03.outp
+save xgrid.xa10.outs xgrid.xa10.outp xgrid.xa11.outs xgrid.xa11.outp xgrid.xa12.outs xgrid.xa12.outp xgrid.xa13.outs xgrid.xa13.outp
+save xgrid.xa20.outs xgrid.xa20.outp xgrid.xa21.outs xgrid.xa21.outp xgrid.xa22.outs xgrid.xa22.outp xgrid.xa23.outs xgrid.xa23.outp
+save xgrid.xa30.outs xgrid.xa30.outp xgrid.xa31.outs xgrid.xa31.outp xgrid.xa32.outs xgrid.xa32.outp xgrid.xa33.outs xgrid.xa33.outp
+save xgrid.xa40.outs xgrid.xa40.outp xgrid.xa41.outs xgrid.xa41.outp xgrid.xa42.outs xgrid.xa42.outp xgrid.xa43.outs xgrid.xa43.outp
+save xgrid.xa50.outs xgrid.xa50.outp xgrid.xa51.outs xgrid.xa51.outp xgrid.xa52.outs xgrid.xa52.outp xgrid.xa53.outs xgrid.xa53.outp
 tran 5p $&t_end
 
 * A control logic that never ran leaves valid low and every code at 0
@@ -225,64 +225,64 @@ let power_mw = -supply_current*supply*1e3
 echo "power_mw = $&power_mw"
 
 * Nodes that must be back at rest before the next START
-let rest_low_s0 = v(xcore.s0)
-let rest_low_s1 = v(xcore.s1)
-let rest_low_s2 = v(xcore.s2)
-let rest_low_s3 = v(xcore.s3)
-let rest_low_s4 = v(xcore.s4)
-let rest_low_s5 = v(xcore.s5)
-let rest_low_p0 = v(xcore.p0)
-let rest_low_p1 = v(xcore.p1)
-let rest_low_p2 = v(xcore.p2)
-let rest_low_p3 = v(xcore.p3)
-let rest_high_a00_outs = v(xcore.xgrid.xa00.outs)
-let rest_high_a00_outp = v(xcore.xgrid.xa00.outp)
-let rest_high_a01_outs = v(xcore.xgrid.xa01.outs)
-let rest_high_a01_outp = v(xcore.xgrid.xa01.outp)
-let rest_high_a02_outs = v(xcore.xgrid.xa02.outs)
-let rest_high_a02_outp = v(xcore.xgrid.xa02.outp)
-let rest_high_a03_outs = v(xcore.xgrid.xa03.outs)
-let rest_high_a03_outp = v(xcore.xgrid.xa03.outp)
-let rest_high_a10_outs = v(xcore.xgrid.xa10.outs)
-let rest_high_a10_outp = v(xcore.xgrid.xa10.outp)
-let rest_high_a11_outs = v(xcore.xgrid.xa11.outs)
-let rest_high_a11_outp = v(xcore.xgrid.xa11.outp)
-let rest_high_a12_outs = v(xcore.xgrid.xa12.outs)
-let rest_high_a12_outp = v(xcore.xgrid.xa12.outp)
-let rest_high_a13_outs = v(xcore.xgrid.xa13.outs)
-let rest_high_a13_outp = v(xcore.xgrid.xa13.outp)
-let rest_high_a20_outs = v(xcore.xgrid.xa20.outs)
-let rest_high_a20_outp = v(xcore.xgrid.xa20.outp)
-let rest_high_a21_outs = v(xcore.xgrid.xa21.outs)
-let rest_high_a21_outp = v(xcore.xgrid.xa21.outp)
-let rest_high_a22_outs = v(xcore.xgrid.xa22.outs)
-let rest_high_a22_outp = v(xcore.xgrid.xa22.outp)
-let rest_high_a23_outs = v(xcore.xgrid.xa23.outs)
-let rest_high_a23_outp = v(xcore.xgrid.xa23.outp)
-let rest_high_a30_outs = v(xcore.xgrid.xa30.outs)
-let rest_high_a30_outp = v(xcore.xgrid.xa30.outp)
-let rest_high_a31_outs = v(xcore.xgrid.xa31.outs)
-let rest_high_a31_outp = v(xcore.xgrid.xa31.outp)
-let rest_high_a32_outs = v(xcore.xgrid.xa32.outs)
-let rest_high_a32_outp = v(xcore.xgrid.xa32.outp)
-let rest_high_a33_outs = v(xcore.xgrid.xa33.outs)
-let rest_high_a33_outp = v(xcore.xgrid.xa33.outp)
-let rest_high_a40_outs = v(xcore.xgrid.xa40.outs)
-let rest_high_a40_outp = v(xcore.xgrid.xa40.outp)
-let rest_high_a41_outs = v(xcore.xgrid.xa41.outs)
-let rest_high_a41_outp = v(xcore.xgrid.xa41.outp)
-let rest_high_a42_outs = v(xcore.xgrid.xa42.outs)
-let rest_high_a42_outp = v(xcore.xgrid.xa42.outp)
-let rest_high_a43_outs = v(xcore.xgrid.xa43.outs)
-let rest_high_a43_outp = v(xcore.xgrid.xa43.outp)
-let rest_high_a50_outs = v(xcore.xgrid.xa50.outs)
-let rest_high_a50_outp = v(xcore.xgrid.xa50.outp)
-let rest_high_a51_outs = v(xcore.xgrid.xa51.outs)
-let rest_high_a51_outp = v(xcore.xgrid.xa51.outp)
-let rest_high_a52_outs = v(xcore.xgrid.xa52.outs)
-let rest_high_a52_outp = v(xcore.xgrid.xa52.outp)
-let rest_high_a53_outs = v(xcore.xgrid.xa53.outs)
-let rest_high_a53_outp = v(xcore.xgrid.xa53.outp)
+let rest_low_s0 = v(s0)
+let rest_low_s1 = v(s1)
+let rest_low_s2 = v(s2)
+let rest_low_s3 = v(s3)
+let rest_low_s4 = v(s4)
+let rest_low_s5 = v(s5)
+let rest_low_p0 = v(p0)
+let rest_low_p1 = v(p1)
+let rest_low_p2 = v(p2)
+let rest_low_p3 = v(p3)
+let rest_high_a00_outs = v(xgrid.xa00.outs)
+let rest_high_a00_outp = v(xgrid.xa00.outp)
+let rest_high_a01_outs = v(xgrid.xa01.outs)
+let rest_high_a01_outp = v(xgrid.xa01.outp)
+let rest_high_a02_outs = v(xgrid.xa02.outs)
+let rest_high_a02_outp = v(xgrid.xa02.outp)
+let rest_high_a03_outs = v(xgrid.xa03.outs)
+let rest_high_a03_outp = v(xgrid.xa03.outp)
+let rest_high_a10_outs = v(xgrid.xa10.outs)
+let rest_high_a10_outp = v(xgrid.xa10.outp)
+let rest_high_a11_outs = v(xgrid.xa11.outs)
+let rest_high_a11_outp = v(xgrid.xa11.outp)
+let rest_high_a12_outs = v(xgrid.xa12.outs)
+let rest_high_a12_outp = v(xgrid.xa12.outp)
+let rest_high_a13_outs = v(xgrid.xa13.outs)
+let rest_high_a13_outp = v(xgrid.xa13.outp)
+let rest_high_a20_outs = v(xgrid.xa20.outs)
+let rest_high_a20_outp = v(xgrid.xa20.outp)
+let rest_high_a21_outs = v(xgrid.xa21.outs)
+let rest_high_a21_outp = v(xgrid.xa21.outp)
+let rest_high_a22_outs = v(xgrid.xa22.outs)
+let rest_high_a22_outp = v(xgrid.xa22.outp)
+let rest_high_a23_outs = v(xgrid.xa23.outs)
+let rest_high_a23_outp = v(xgrid.xa23.outp)
+let rest_high_a30_outs = v(xgrid.xa30.outs)
+let rest_high_a30_outp = v(xgrid.xa30.outp)
+let rest_high_a31_outs = v(xgrid.xa31.outs)
+let rest_high_a31_outp = v(xgrid.xa31.outp)
+let rest_high_a32_outs = v(xgrid.xa32.outs)
+let rest_high_a32_outp = v(xgrid.xa32.outp)
+let rest_high_a33_outs = v(xgrid.xa33.outs)
+let rest_high_a33_outp = v(xgrid.xa33.outp)
+let rest_high_a40_outs = v(xgrid.xa40.outs)
+let rest_high_a40_outp = v(xgrid.xa40.outp)
+let rest_high_a41_outs = v(xgrid.xa41.outs)
+let rest_high_a41_outp = v(xgrid.xa41.outp)
+let rest_high_a42_outs = v(xgrid.xa42.outs)
+let rest_high_a42_outp = v(xgrid.xa42.outp)
+let rest_high_a43_outs = v(xgrid.xa43.outs)
+let rest_high_a43_outp = v(xgrid.xa43.outp)
+let rest_high_a50_outs = v(xgrid.xa50.outs)
+let rest_high_a50_outp = v(xgrid.xa50.outp)
+let rest_high_a51_outs = v(xgrid.xa51.outs)
+let rest_high_a51_outp = v(xgrid.xa51.outp)
+let rest_high_a52_outs = v(xgrid.xa52.outs)
+let rest_high_a52_outp = v(xgrid.xa52.outp)
+let rest_high_a53_outs = v(xgrid.xa53.outs)
+let rest_high_a53_outp = v(xgrid.xa53.outp)
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat vdd start stop code0 code1 code2 code3 neg q00 q11 q22 q33 q10 q21 q32 q43

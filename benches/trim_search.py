@@ -23,6 +23,7 @@ DECK = """Drivane trim search
 .include {header}
 .include {netlist}
 .include {root}/benches/drivane.inc
+.include {root}/spice/tdc_front.spice
 .include {root}/spice/tdc_core.spice
 .param trim_trial = {code}
 .param trial_bit0 = {{trim_trial - 2*floor(trim_trial/2)}}

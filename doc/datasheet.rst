@@ -42,26 +42,32 @@ block is a hand-written ngspice subcircuit under ``spice/``.
      - Function
    * - tdc_bias
      - (VDD - VGS)/R from a 166 um sky130_fd_pr__res_high_po resistor into
-       a low-Vt diode, 24 fixed and 1, 2, 4 and 8 trimmed mirror units
-       into the VBN diode, 6.4 pF of MIM decoupling on VBN.
+       a low-Vt diode, 24 fixed and 1, 2, 4 and 8 trimmed mirror units,
+       and four separate 0.42/0.15 um VBN diodes, with 9.6 pF of MIM
+       decoupling on VBN.
    * - tdc_line_start
-     - Launch buffer, six starved stages and a dummy stage, a three-stage
-       inverting tap buffer on every starved node, and a reset pull-up on
-       every starved node driven when IN falls. In each stage the input
-       switch sits above the starving device (W = 0.82 um), so the node
-       between them rests at VSS and every conversion starts alike.
+     - Launch buffer, six starved stages and a dummy stage, and a reset
+       pull-up on every starved node driven when IN falls. A stage is a
+       low-Vt switch above a 6.6/0.5 um starving device, a 6/3 um fast
+       inverter, and a two-inverter tap buffer fed from the fast node.
+       Scaled copies of each node's gate and drain loads give the stage
+       4/3 of the stop stage's delay.
    * - tdc_line_stop
-     - The same launch buffer, four stages and a dummy stage, starving
-       devices of W = 1.5 um and tap buffers sized for six arbiters.
+     - The same launch buffer and stage without the added loads, four
+       stages and a dummy stage, with tap buffers sized for six arbiters.
    * - tdc_arm
      - Two-stage tapered buffer from CLK to the 24 arbiter tails and
        precharge gates.
    * - tdc_grid
      - 24 StrongARM-type arbiters (tdc_arbiter), each followed by an
        inverter on each decision node and a NOR set-reset latch that holds
-       Q through the precharge.
+       Q through the precharge. Drawn in Magic (layout/tdc_grid.tcl) and
+       checked by DRC and LVS in its own configuration.
+   * - tdc_front
+     - Bias, both lines and the ARM buffer with the estimated wires from
+       them to the grid's edge.
    * - tdc_core
-     - Top level of the analog core with the estimated wire loads.
+     - Top level of the analog core, tdc_front and tdc_grid.
    * - tdc_ctrl
      - Bubble-correcting encoder and conversion registers (SystemVerilog).
 
@@ -205,10 +211,62 @@ drives four arbiters and every stop tap six.
 
 The trim code is chosen once at the typical corner for a 20 ps step and
 is then held at every corner. Codes 0 to 15 set the line current from
-0.79 to 1.17 of its value at code 8 (bias bench at tt), which moves the
-step at typical from 23.5 to 17.9 ps (trim bench at tt, step taken as
-(T15 - T1)/14 from the tap delays). Both figures are from the schematic
-in the sign-off run of commit 456fda0. The held code is 8.
+0.78 to 1.19 of its value at code 8 (bias bench at tt). The current acts
+on the starved third of each stage only, so the step at typical moves
+from 21.4 ps at code 0 to 19.6 ps at code 15, about 0.12 ps a code (trim
+bench at tt, step taken as (T15 - T1)/14 from the tap delays). The held
+code is 10, whose step lies nearest 20 ps. All figures are from the
+schematic in RUNREF.
+
+4.5 Matching
+------------
+
+The spread over fixed-seed mismatch samples is given in the following
+table, from the schematic in RUNREF. The lines bench runs 20 samples at
+each corner, and the codes bench 20 samples at ss_cold with the trim
+held. The threshold sigma and the DNL sigma come from each codes sample's
+predicted thresholds, normalised to that sample's own end points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure over 20 samples
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Step t1 - t2 (lines), least to greatest (ps)
+     - 19.03 to 20.56
+     - 25.29 to 27.71
+     - 15.66 to 16.96
+   * - t1/t2 sigma (percent)
+     - 0.61
+     - 0.80
+     - 0.51
+   * - Worst tap spacing, least to greatest sample (percent)
+     - 0.9 to 2.8
+     - 1.1 to 3.5
+     - 0.8 to 2.8
+   * - Threshold sigma after end-point fit, largest (ps)
+     -
+     - 2.21
+     -
+   * - DNL sigma of a code, largest (LSB)
+     -
+     - 0.11
+     -
+   * - Narrowest code, least to greatest sample (LSB)
+     -
+     - 0.78 to 0.95
+     -
+   * - Worst INL of a sample, largest magnitude (LSB)
+     -
+     - 0.21
+     -
+   * - Samples with no missing code
+     -
+     - 20 of 20
+     -
 
 5 Changes from the 45 nm design
 ===============================
@@ -220,17 +278,18 @@ Modulation" (section Architecture and Implementation, Fig. 4). That TDC ran
 from 1.1 V with a 2 ps step in a 5-bit mode and a 5 ps step in a 4-bit
 mode. Only the TDC is ported.
 
-The step is coarser. A stage of these lines cannot go below about 45 ps
-even at full current (lines bench, schematic, first cut of the lines), so
-the 20 ps step is reached by stages of 80 and 60 ps whose difference is
-the step. A 5 ps step would need a stage difference that the mismatch of
+The step is coarser. About two thirds of a 60 ps stage of these lines
+is the fixed delay of its inverters at tt (lines bench, schematic, design
+note 2.9), so the 20 ps step is reached by stages of 80 and 60 ps whose
+difference is the step. A 5 ps step would need a stage difference that the mismatch of
 these devices does not hold across the grid.
 
 Only the 4-bit mode is built. The 5-bit mode needs a second arbiter
 arrangement and a finer step, and is left for a later version.
 
-The arbiter is sized for SKY130. Its input pair is 1 um wide and forms the
-tap load for which the lines are sized, and each decision node drives an
+The arbiter is sized for SKY130. Its input pair and cross-coupled pairs
+are 2 um wide, so that the wiring of the drawn cell weighs less against
+their capacitance, and each decision node drives an
 inverter ahead of the set-reset latch, because a latch directly on the
 decision nodes loaded them by its held state and moved the arbiter's
 offset by about 1.3 ps with the previous decision (grid bench at tt,

@@ -46,10 +46,10 @@ which covers the 20 ps target with margin. No change.
 Starving devices of about 5 um^2 (L = 0.5 to 1 um) gave stages of 140 to
 500 ps, because the starving device's channel charge was drawn from the
 starved node on every edge and exceeded that node's own swing charge. The
-starving devices are L = 0.15 um, now W = 0.82 um (start) and 1.5 um
-(stop). Their threshold sigma is larger than the plan's budget assumed,
-so the missing-code yield must be shown by the mismatch run of the codes
-bench.
+starving devices were then made L = 0.15 um. Once the switch sat above
+the starving device (note 2.5), its channel no longer hung on the starved
+node, and the starving devices are now 6.6/0.5 um in both lines (notes
+2.7 to 2.9).
 
 2.2 Ratio drift at ss_cold
 --------------------------
@@ -113,6 +113,64 @@ at ss_cold, but it also moves the tap-0 offset by up to 18 ps. Both
 together are left for the corner work, and the rows that this leaves
 unmet are in the pending list.
 
+2.7 Stage-to-stage spread from the tap buffer
+---------------------------------------------
+
+Under 20 fixed-seed mismatch samples at tt the first lines gave a random
+spacing error of 11 percent of a stage (start) and 7.7 percent (stop),
+and a worst tap spacing of 6 to 39 percent. A study that silenced the
+mismatch of one device group at a time (the kit's mismatch term divides
+by the instance's mult, which only this study set) showed that the
+starving device was not the cause: four times its area left the spread
+at 11.6 percent. The cause was the first inverter of each tap buffer, a
+0.42/0.42 um pair reading the slow starved node. The kit multiplies VT
+mismatch by factors in 1/W, 1/L and 1/(WL), so a 0.42/0.15 device has a
+VT sigma near 55 mV against 2 mV for the 6.6/0.5 starver, and a weak
+inverter turns its current mismatch into delay. Each tap is now buffered
+from the stage's fast node a(k+1), whose edge is sharp, through an
+inverter whose NMOS (3 um) sets the tap edge and whose PMOS serves only
+the reset. The dummy stage now carries a fast inverter and a tap input,
+so the last stage sees the same load as the others. The random spacing
+error is 0.7 to 1.4 percent at every corner and no sample's worst spacing
+exceeds 3.5 percent (lines bench, 20 samples at each corner).
+
+2.8 Ratio drift from unlike loads
+---------------------------------
+
+The ratio drift of note 2.6 came from the two lines having different
+stages. Both lines now use the same stage, and the start stage gets 4/3
+of its delay from added load on both of its nodes. With gate load alone
+(load inverters) the ratio still moved from -0.7 percent at ss_cold to
++2.1 percent at ff_hot, because the starved node is mostly drain
+junction and the added gate capacitance grows at ff and shrinks at ss
+relative to it. The added load is now a scaled copy of each node's own
+load, gates (XC) and drains (XD): 0.3 of the starved node's and 0.5 of
+the fast node's. t1/t2 then lies within 0.6 percent of 4/3 at all three
+corners and at both temperature ends at tt.
+
+2.9 Step at ss_cold set by the fixed delay
+------------------------------------------
+
+About two thirds of a 60 ps stage is fixed delay (the fast inverter and
+its load), which grows by about 1.43 times at ss_cold, while the starved
+part grows by about 1.2 times. With the first balance of the new stage
+the step was 28.3 ps at ss_cold against 20.0 ps at tt, outside 28 ps.
+Three changes brought it back. A fast inverter of 6/3 um trips near
+VDD/2 and gave 1.34 times against 1.42 for a PMOS-skewed 6/1.5 um one.
+A threshold-referenced VGS/R current was tried and rejected, because the
+low-Vt VGS hardly moves over the corners (0.599, 0.602 and 0.596 V) and
+the res_high_po corners (+13.8 and -14.8 percent) then set the current.
+The VBN diode is kept narrow and short: the kit applies its narrow-width
+factor to the corner VT shift as well as to mismatch, so a 0.42/0.15 um
+diode rises more at ss than the wide starvers and raises their current
+there. A 1.75/0.5 um diode gave 1.43 times and four separate 0.42/0.15 um
+diodes give 1.33 times, with half the mismatch of one. The step is now
+20.0, 26.7 and 16.5 ps at tt, ss_cold and ff_hot (lines bench), 1.3 ps
+inside the 28 ps limit at ss_cold, short of the 1.5 ps goal. The trim
+now acts on the starved third of each stage only, so it moves the step
+at tt from 21.4 ps (code 0) to 19.6 ps (code 15), and the code nearest
+20 ps became 10.
+
 3 Arbiter grid
 ==============
 
@@ -133,6 +191,33 @@ When both lines fire and all 24 arbiters decide, the kickback moves the
 tap difference by about 0.4 ps. The grid bench takes the skew of its two
 test conversions from its last bisection run, not from a first run with
 the arbiters idle.
+
+3.3 Drawn grid slower and offset after extraction
+-------------------------------------------------
+
+The first drawn grid (layout/tdc_grid.tcl) passed DRC and LVS, but its
+cell routed the decision nodes through shared channel tracks, which put
+8.2 fF (outs) and 8.4 fF (outp) of wire on nodes of about 5 fF of device
+capacitance. On the extracted grid a decision 2 ps from threshold took
+1.25 ns at tt against 0.34 ns on the schematic, and the threshold moved
+with position in the array and with the held Q by up to 3 ps, so the
+grid bench decided the -2 ps case wrongly at every corner. Skewing the
+decision inverters to trip late removed the latch's kick but slowed a
+2 ps decision to 1.5 ns at tt, and was dropped. The core devices (input
+pair, cross-coupled pairs, tail) are now twice as wide, which halves the
+weight of a given coupling mismatch; the extracted grid then decides
+every arbiter right at +-2 ps at tt and ff_hot, still in about 1 ns at
+tt. The decision nodes' wiring has to come down to a few fF before the
+converter is signed off on the extracted grid, and the grid stays
+schematic in the converter's own configuration until then.
+
+3.4 ARM buffer for the drawn grid
+---------------------------------
+
+The extracted ARM net carries about 0.25 pF of wire, and with the wider
+tails the first ARM buffer (12/6 um) rose 0.37 ns after CLK at ss_cold.
+The buffer is now a 6/3 um stage into a 36/18 um stage, and ARM follows
+CLK by 0.19 ns at ss_cold on the extracted grid.
 
 4 Benches
 =========
@@ -188,3 +273,35 @@ near VDD/2, so the bridge into the control logic never saw a clean edge
 on those bits and CODE read 1 for an interval of 69 ps whose Q bits gave
 3. The bench now sets every latch to Q = 0 with an initial condition
 before each conversion.
+
+4.6 Inner nodes of the drawn grid
+---------------------------------
+
+The benches set the latches with ``.ic`` and measure the reset margin on
+the decision nodes. signoff names the extracted grid's inner nets
+``xa00_qs`` for the schematic's ``xa00.qs``, and rewrites a deck's probe
+only where its path starts at the grid's own instance, so a path through
+tdc_core would have named no node. tdc_core is now two instances,
+tdc_front (bias, lines, ARM buffer and their wire estimates) and
+tdc_grid, and the conversion benches place both at their top level. The
+lines and trim benches keep tdc_core, since they probe only its taps.
+
+4.7 Offset search that ran out of range
+---------------------------------------
+
+The grid bench bisected the arbiter offset within +-3 ps and read each
+trial 0.7 ns after the taps. On the extracted grid the offset at ss_cold
+lay outside that window and the decisions took longer than 0.7 ns, so
+the search ran to its edge and then placed the +-2 ps test conversions
+at the wrong skew. The search now spans +-12 ps in seven halvings, reads
+each trial just before ARM falls, and a decision that goes the wrong way
+sets decide_ps past its limit instead of leaving it at zero.
+
+4.8 Time step of the threshold search
+-------------------------------------
+
+One threshold (k = 8) was bisected at tt with the bench's ``tran 5p``
+and again with ``tran 1p`` and ``reltol = 1e-4``, each followed by five
+further halvings to 0.03 ps. The two agree within 0.06 ps (158.88 and
+158.94 ps), so the 5 ps step is fine enough for a 1 ps bisection. The
+fine run took 178 s against 59 s.

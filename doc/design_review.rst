@@ -13,7 +13,8 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. They worked concrete cases through it at the
 worst corner with real loads, recomputed its budgets and reported only
 faults that they could show with a failing case. A second reading of the
-plan added the cases SR-1 to SR-3. Every case that held is listed below
+plan added the cases SR-1 to SR-3, and a review of the first circuit
+the cases R1-1 to R1-6. Every case that held is listed below
 with its fix and the test or run that covers it. A cover marked pending
 belongs to a part that is not built yet and stands in ``signoff/pending``.
 
@@ -62,10 +63,11 @@ The findings of both reviews are given in the following table.
        +0.9 LSB at codes 4, 8 and 12 and a 13 ps step. The DNL of a
        ratio error e is about 9e.
      - serious
-     - Starving widths are set on the lines bench for whole-stage delays
-       of 4/3, with a ratio budget of 1.5 percent.
-     - lines rows ``line_ratio`` at every corner (unmet at ss_cold and
-       ff_hot, pending) and ``line_ratio_temperature`` at both temperature
+     - Both lines share one stage, and added load on the start stage's
+       nodes sets whole-stage delays of 4/3, with a ratio budget of 1.5
+       percent.
+     - lines rows ``line_ratio`` at every corner and
+       ``line_ratio_temperature`` at both temperature
        ends, and the post-script test in which +3 percent gives -0.27 LSB
        at codes 4, 8 and 12.
    * - DR-5
@@ -99,7 +101,8 @@ The findings of both reviews are given in the following table.
      - none
      - No change. A trial configuration without one passed the lock
        check.
-     - Pending with the drawn grid.
+     - signoff/tdc_grid.toml of kind analog, with no locked limits file,
+       passes its lock check.
    * - SR-1
      - A common offset of every threshold (T1 = 45 ps, T15 = 325 ps)
        passes step, DNL, INL and code_errors, yet 322 ps reads 14.
@@ -125,3 +128,59 @@ The findings of both reviews are given in the following table.
        run with en low.
      - The control logic's own testbench (en low for a period gives
        valid low one edge later). The logic bench is pending.
+   * - R1-1
+     - Normalised to their own end points, 20 ss_cold samples gave a DNL
+       sigma of 0.5 to 0.7 LSB and a narrowest code under 0.1 LSB in 10
+       samples, against a 3 ps threshold sigma budget.
+     - serious
+     - Taps buffered from the fast node through a wide NMOS, a 6.6/0.5 um
+       starving device, a 6/3 um fast inverter, and four VBN diodes in
+       place of one (design notes 2.7 and 2.9). An own row holds the
+       narrowest code at 0.3 LSB or more in 19 of 20 samples.
+     - codes ``narrow_code_yield`` and ``missing_codes`` at ss_cold
+       (RUNREF).
+   * - R1-2
+     - The lines under 20 samples gave a t1/t2 sigma of 3.4 to 5.1
+       percent and a worst tap spacing of 6 to 46 percent.
+     - serious
+     - As R1-1. The random spacing error is 0.7 to 1.4 percent of a
+       stage and no sample exceeds 3.5 percent (design note 2.7).
+     - lines ``line_ratio_spread`` and ``line_spacing_yield``, 20 samples
+       at every corner (RUNREF).
+   * - R1-3
+     - The step at ss_cold lay 0.17 ps inside 28 ps, because t1/t2 drifted
+       +2.5 percent there.
+     - serious
+     - One stage for both lines, the start stage with scaled copies of
+       its nodes' gate and drain loads, so t1/t2 holds within 0.6
+       percent (design note 2.8). The step is 26.7 ps at ss_cold and
+       27.7 ps at ss, 1.62 V, 85 C, which is inside 28 ps but not the
+       1.5 ps that the goal asks (design note 2.9).
+     - lines ``line_ratio``, ``line_ratio_temperature``,
+       ``line_step_supply`` and ``line_step_temperature``, and transfer
+       ``step`` (RUNREF).
+   * - R1-4
+     - With START late, Q settled 60 ps before CLK fell at ss_cold, and
+       the grid's wiring would slow it.
+     - moderate
+     - Taps one inverter shorter and the ARM buffer sized for the drawn
+       grid. The own row now asks 150 ps. On the extracted grid a 2 ps
+       decision still takes about 1 ns at tt, so the grid stays
+       schematic in the converter's configuration (design note 3.3).
+     - transfer ``decision_margin`` on the schematic grid (RUNREF). The
+       extracted grid is pending.
+   * - R1-5
+     - Probes through tdc_core into the grid name no node once the grid
+       is extracted.
+     - moderate
+     - tdc_core is tdc_front plus tdc_grid, and the conversion benches
+       place both at their top level (design note 4.6).
+     - The grid configuration's bench on the extracted grid, whose
+       ``.ic`` and probes start at the grid's own instance.
+   * - R1-6
+     - A 1 ps bisection with a 5 ps print step was never checked against
+       a finer step.
+     - minor
+     - None needed. One threshold agrees within 0.06 ps with a 1 ps step
+       and reltol = 1e-4 (design note 4.8).
+     - A one-off run at tt, outside CI.

@@ -5,15 +5,15 @@
 .subckt tdc_arbiter VDD VSS ARM INS INP Q
 
 * tail and input pair
-XMT   tail ARM  VSS  VSS sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ 2x a branch, so one input alone is not tail-limited
-XMIS  xs   INS  tail VSS sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ tap load the lines are sized for
-XMIP  xp   INP  tail VSS sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMT   tail ARM  VSS  VSS sky130_fd_pr__nfet_01v8 W=4    L=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ 2x a branch, so one input alone is not tail-limited
+XMIS  xs   INS  tail VSS sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ tap load the lines are sized for
+XMIP  xp   INP  tail VSS sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * cross-coupled pair
-XMNS  outs outp xs   VSS sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ matches the input device
-XMNP  outp outs xp   VSS sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-XMPS  outs outp VDD  VDD sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ holds the losing side high
-XMPP  outp outs VDD  VDD sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMNS  outs outp xs   VSS sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ matches the input device
+XMNP  outp outs xp   VSS sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XMPS  outs outp VDD  VDD sky130_fd_pr__pfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ holds the losing side high
+XMPP  outp outs VDD  VDD sky130_fd_pr__pfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * precharge
 XMRS  outs ARM  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, 2.5 ns to restore
@@ -24,7 +24,7 @@ XMXP  xp   ARM  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 * output inverters
 * Drive the latch through inverters, because a NAND latch on outs and outp
 * loads them by its held state and gives an offset of over 1 ps that follows Q.
-XMIS1 set  outs VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ strong pull-up for an early trip
+XMIS1 set  outs VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ trips late
 XMIS2 set  outs VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIP1 rst  outp VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIP2 rst  outp VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

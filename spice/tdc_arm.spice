@@ -5,11 +5,11 @@
 .subckt tdc_arm VDD VSS CLK ARM
 
 * first stage
-XMP1  mid  CLK  VDD  VDD sky130_fd_pr__pfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ light load on CLK
-XMN1  mid  CLK  VSS  VSS sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMP1  mid  CLK  VDD  VDD sky130_fd_pr__pfet_01v8 W=6    L=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58  $ fanout 6 into the output stage
+XMN1  mid  CLK  VSS  VSS sky130_fd_pr__nfet_01v8 W=3    L=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
 * output stage
-XMP2  ARM  mid  VDD  VDD sky130_fd_pr__pfet_01v8 W=12   L=0.15 ad=3.48   as=3.48   pd=24.58 ps=24.58  $ 24 tails and precharge gates plus wire
-XMN2  ARM  mid  VSS  VSS sky130_fd_pr__nfet_01v8 W=6    L=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58
+XMP2  ARM  mid  VDD  VDD sky130_fd_pr__pfet_01v8 W=36   L=0.15 ad=10.44  as=10.44  pd=72.58 ps=72.58  $ 24 tails, precharge gates and 0.25 pF of grid wire
+XMN2  ARM  mid  VSS  VSS sky130_fd_pr__nfet_01v8 W=18   L=0.15 ad=5.22   as=5.22   pd=36.58 ps=36.58
 
 .ends tdc_arm

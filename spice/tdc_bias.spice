@@ -41,17 +41,26 @@ XM3   l3   ref   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  W=64  L=2    ad=18.56 as
 * Short L keeps VSG near 1 V, because the long-channel pfet_01v8
 * threshold is about 1 V and would starve the legs at 1.62 V.
 XMP1  sum  sum   VDD  VDD  sky130_fd_pr__pfet_01v8      W=48  L=0.5  ad=13.92 as=13.92 pd=96.58  ps=96.58
-XMP2  VBN  sum   VDD  VDD  sky130_fd_pr__pfet_01v8      W=96  L=0.5  ad=27.84 as=27.84 pd=192.58 ps=192.58 $ twice the sum, VBN 1.22 V at tt
+XMP2  VBN  sum   VDD  VDD  sky130_fd_pr__pfet_01v8      W=384 L=0.5  ad=111.4 as=111.4 pd=768.6  ps=768.6  $ eight times the sum, VBN 1.22 V at tt
 
-XMD   VBN  VBN   VSS  VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same L as the starvers
+* The VBN diode is four separate minimum devices. The kit scales the
+* corner shift of VT by the same narrow-width factor as the mismatch, so
+* a narrow diode sits higher at ss and lower at ff than the wide L = 0.5
+* starvers, and the lines' current rises where their fixed delay is
+* slow. Four instances halve the diode's own mismatch.
+XMD0  VBN  VBN   VSS  VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 64 uA each
+XMD1  VBN  VBN   VSS  VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD2  VBN  VBN   VSS  VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD3  VBN  VBN   VSS  VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------
 * VBN decoupling
 * ------------------------------------------------------------------
 
-* 6.4 pF, about 110 times the estimated 57 fF of starving gates. One
+* 9.6 pF, about 24 times the 0.4 pF of the twelve starving gates. One
 * 3.2 pF cap moved t1 by 0.5 ps through the droop of VBN.
 XC1   VBN  VSS  sky130_fd_pr__cap_mim_m3_1  w=40 l=40
 XC2   VBN  VSS  sky130_fd_pr__cap_mim_m3_1  w=40 l=40
+XC3   VBN  VSS  sky130_fd_pr__cap_mim_m3_1  w=40 l=40
 
 .ends tdc_bias

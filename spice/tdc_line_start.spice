@@ -8,122 +8,164 @@
 * Launch buffer and reset driver
 * ------------------------------------------------------------------
 
-XLP1    l1    IN    VDD  VDD sky130_fd_pr__pfet_01v8      W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ drives both a0 and rst
-XLN1    l1    IN    VSS  VSS sky130_fd_pr__nfet_01v8      W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XLP2    a0    l1    VDD  VDD sky130_fd_pr__pfet_01v8      W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ drives stage 0 and matches a fast inverter edge
-XLN2    a0    l1    VSS  VSS sky130_fd_pr__nfet_01v8      W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XLP1    l1    IN    VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58    $ drives both a0 and rst
+XLN1    l1    IN    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XLP2    a0    l1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ same edge as a fast inverter
+XLN2    a0    l1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
-* XR pull-ups reset every starved node at once when IN falls. The
-* stage PMOS alone loses to the starver until the switch is off,
-* which made the reset 1.3 ns at ss_cold.
-XRP     rst   l1    VDD  VDD sky130_fd_pr__pfet_01v8      W=4     L=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58  $ rises before a0 so stage 0 sees no fight
-XRN     rst   l1    VSS  VSS sky130_fd_pr__nfet_01v8      W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* rst pulls every starved node up at once when IN falls, so the lines
+* are back at rest within about 0.3 ns of the falling edge at tt.
+XRP     rst   l1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ rises before a0 so stage 0 sees no fight
+XRN     rst   l1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * ------------------------------------------------------------------
 * Stages
 * ------------------------------------------------------------------
 
-* The switch sits above the starver, so the node between them rests at
-* VSS through the starver every period. With the starver on top that
-* node rested near VBN - VT and refilled through a device near cutoff,
-* which made the first conversion after rest 2 to 4 percent slower.
+* Every tap is buffered from the fast node a(k+1), not from the slow
+* starved node. A small inverter on the slow node turned its own
+* threshold mismatch into 5 to 10 percent of a stage.
+
+* The start stage is the stop stage with added load of the same kinds
+* on both of its nodes: gates (XC) and drains (XD). Fixed and starved
+* delay then grow alike, so t1/t2 stays at 4/3 over the corners.
 
 * stage 0
-XP0     n0    a0    VDD  VDD sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ minimum, XR0 does the reset
-XR0     n0    rst   VDD  VDD sky130_fd_pr__pfet_01v8      W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ outdrives the starver current on reset
-XB0     x0    VBN   VSS  VSS sky130_fd_pr__nfet_01v8      W=0.82  L=0.15  ad=0.2378 as=0.2378 pd=2.22  ps=2.22  $ sets t1 = 80 ps at code 8
-XN0     n0    a0    x0   VSS sky130_fd_pr__nfet_01v8_lvt  W=1.5   L=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58  $ low-Vt switch keeps the stack fast
-XFP0    a1    n0    VDD  VDD sky130_fd_pr__pfet_01v8      W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ weaker than the stop line's to match its floor
-XFN0    a1    n0    VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ minimum, high threshold for the rising edge
-XTP0_0  t0_0  n0    VDD  VDD sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ light load on the starved node
-XTN0_0  t0_0  n0    VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP0_1  t0_1  t0_0  VDD  VDD sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XTN0_1  t0_1  t0_0  VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP0_2  S0    t0_1  VDD  VDD sky130_fd_pr__pfet_01v8      W=1.7   L=0.15  ad=0.493  as=0.493  pd=3.98   ps=3.98  $ 4 arbiters plus wire, sized for zero tap-0 offset
-XTN0_2  S0    t0_1  VSS  VSS sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XP0     n0    a0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum, XR does the reset
+XR0     n0    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58    $ outdrives the starver once a falls
+XN0     n0    a0    x0   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58    $ low-Vt switch above the starver
+XB0     x0    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=6.6   L=0.5   ad=1.914  as=1.914  pd=13.78  ps=13.78   $ sets the stage current, sigma(VT) 2 mV
+XFP0    a1    n0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ strong pull-up keeps the fixed delay short
+XFN0    a1    n0    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ trip near VDD/2, wide for matching
+XCNP0   cn0   n0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18    $ 0.3 of the fast inverter
+XCNN0   cn0   n0    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
+XDNP0   n0    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732   $ 0.3 of the XR and XP drains
+XDNN0   n0    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48    $ 0.3 of the XN drain
+XCAP0   ca0   a1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58    $ 0.5 of the tap input
+XCAN0   ca0   a1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XDAP0   a1    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ 0.5 of the XFP and XFN drains
+XDAN0   a1    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XTP0_0  t0    a1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ reset edge only
+XTN0_0  t0    a1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ sets the tap edge, wide for matching
+XTP0_1  S0    t0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ 4 arbiters plus wire
+XTN0_1  S0    t0    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58    $ reset edge only
 
 * stage 1
-XP1     n1    a1    VDD  VDD sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XR1     n1    rst   VDD  VDD sky130_fd_pr__pfet_01v8      W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XB1     x1    VBN   VSS  VSS sky130_fd_pr__nfet_01v8      W=0.82  L=0.15  ad=0.2378 as=0.2378 pd=2.22  ps=2.22
-XN1     n1    a1    x1   VSS sky130_fd_pr__nfet_01v8_lvt  W=1.5   L=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58
-XFP1    a2    n1    VDD  VDD sky130_fd_pr__pfet_01v8      W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XFN1    a2    n1    VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP1_0  t1_0  n1    VDD  VDD sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTN1_0  t1_0  n1    VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP1_1  t1_1  t1_0  VDD  VDD sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XTN1_1  t1_1  t1_0  VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP1_2  S1    t1_1  VDD  VDD sky130_fd_pr__pfet_01v8      W=1.7   L=0.15  ad=0.493  as=0.493  pd=3.98   ps=3.98
-XTN1_2  S1    t1_1  VSS  VSS sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XP1     n1    a1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XR1     n1    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XN1     n1    a1    x1   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XB1     x1    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=6.6   L=0.5   ad=1.914  as=1.914  pd=13.78  ps=13.78
+XFP1    a2    n1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XFN1    a2    n1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XCNP1   cn1   n1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
+XCNN1   cn1   n1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
+XDNP1   n1    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732
+XDNN1   n1    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48
+XCAP1   ca1   a2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XCAN1   ca1   a2    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XDAP1   a2    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XDAN1   a2    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XTP1_0  t1    a2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTN1_0  t1    a2    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XTP1_1  S1    t1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XTN1_1  S1    t1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
 
 * stage 2
-XP2     n2    a2    VDD  VDD sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XR2     n2    rst   VDD  VDD sky130_fd_pr__pfet_01v8      W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XB2     x2    VBN   VSS  VSS sky130_fd_pr__nfet_01v8      W=0.82  L=0.15  ad=0.2378 as=0.2378 pd=2.22  ps=2.22
-XN2     n2    a2    x2   VSS sky130_fd_pr__nfet_01v8_lvt  W=1.5   L=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58
-XFP2    a3    n2    VDD  VDD sky130_fd_pr__pfet_01v8      W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XFN2    a3    n2    VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP2_0  t2_0  n2    VDD  VDD sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTN2_0  t2_0  n2    VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP2_1  t2_1  t2_0  VDD  VDD sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XTN2_1  t2_1  t2_0  VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP2_2  S2    t2_1  VDD  VDD sky130_fd_pr__pfet_01v8      W=1.7   L=0.15  ad=0.493  as=0.493  pd=3.98   ps=3.98
-XTN2_2  S2    t2_1  VSS  VSS sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XP2     n2    a2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XR2     n2    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XN2     n2    a2    x2   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XB2     x2    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=6.6   L=0.5   ad=1.914  as=1.914  pd=13.78  ps=13.78
+XFP2    a3    n2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XFN2    a3    n2    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XCNP2   cn2   n2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
+XCNN2   cn2   n2    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
+XDNP2   n2    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732
+XDNN2   n2    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48
+XCAP2   ca2   a3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XCAN2   ca2   a3    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XDAP2   a3    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XDAN2   a3    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XTP2_0  t2    a3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTN2_0  t2    a3    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XTP2_1  S2    t2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XTN2_1  S2    t2    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
 
 * stage 3
-XP3     n3    a3    VDD  VDD sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XR3     n3    rst   VDD  VDD sky130_fd_pr__pfet_01v8      W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XB3     x3    VBN   VSS  VSS sky130_fd_pr__nfet_01v8      W=0.82  L=0.15  ad=0.2378 as=0.2378 pd=2.22  ps=2.22
-XN3     n3    a3    x3   VSS sky130_fd_pr__nfet_01v8_lvt  W=1.5   L=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58
-XFP3    a4    n3    VDD  VDD sky130_fd_pr__pfet_01v8      W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XFN3    a4    n3    VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP3_0  t3_0  n3    VDD  VDD sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTN3_0  t3_0  n3    VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP3_1  t3_1  t3_0  VDD  VDD sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XTN3_1  t3_1  t3_0  VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP3_2  S3    t3_1  VDD  VDD sky130_fd_pr__pfet_01v8      W=1.7   L=0.15  ad=0.493  as=0.493  pd=3.98   ps=3.98
-XTN3_2  S3    t3_1  VSS  VSS sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XP3     n3    a3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XR3     n3    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XN3     n3    a3    x3   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XB3     x3    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=6.6   L=0.5   ad=1.914  as=1.914  pd=13.78  ps=13.78
+XFP3    a4    n3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XFN3    a4    n3    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XCNP3   cn3   n3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
+XCNN3   cn3   n3    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
+XDNP3   n3    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732
+XDNN3   n3    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48
+XCAP3   ca3   a4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XCAN3   ca3   a4    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XDAP3   a4    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XDAN3   a4    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XTP3_0  t3    a4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTN3_0  t3    a4    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XTP3_1  S3    t3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XTN3_1  S3    t3    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
 
 * stage 4
-XP4     n4    a4    VDD  VDD sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XR4     n4    rst   VDD  VDD sky130_fd_pr__pfet_01v8      W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XB4     x4    VBN   VSS  VSS sky130_fd_pr__nfet_01v8      W=0.82  L=0.15  ad=0.2378 as=0.2378 pd=2.22  ps=2.22
-XN4     n4    a4    x4   VSS sky130_fd_pr__nfet_01v8_lvt  W=1.5   L=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58
-XFP4    a5    n4    VDD  VDD sky130_fd_pr__pfet_01v8      W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XFN4    a5    n4    VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP4_0  t4_0  n4    VDD  VDD sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTN4_0  t4_0  n4    VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP4_1  t4_1  t4_0  VDD  VDD sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XTN4_1  t4_1  t4_0  VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP4_2  S4    t4_1  VDD  VDD sky130_fd_pr__pfet_01v8      W=1.7   L=0.15  ad=0.493  as=0.493  pd=3.98   ps=3.98
-XTN4_2  S4    t4_1  VSS  VSS sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XP4     n4    a4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XR4     n4    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XN4     n4    a4    x4   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XB4     x4    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=6.6   L=0.5   ad=1.914  as=1.914  pd=13.78  ps=13.78
+XFP4    a5    n4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XFN4    a5    n4    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XCNP4   cn4   n4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
+XCNN4   cn4   n4    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
+XDNP4   n4    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732
+XDNN4   n4    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48
+XCAP4   ca4   a5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XCAN4   ca4   a5    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XDAP4   a5    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XDAN4   a5    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XTP4_0  t4    a5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTN4_0  t4    a5    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XTP4_1  S4    t4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XTN4_1  S4    t4    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
 
 * stage 5
-XP5     n5    a5    VDD  VDD sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XR5     n5    rst   VDD  VDD sky130_fd_pr__pfet_01v8      W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XB5     x5    VBN   VSS  VSS sky130_fd_pr__nfet_01v8      W=0.82  L=0.15  ad=0.2378 as=0.2378 pd=2.22  ps=2.22
-XN5     n5    a5    x5   VSS sky130_fd_pr__nfet_01v8_lvt  W=1.5   L=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58
-XFP5    a6    n5    VDD  VDD sky130_fd_pr__pfet_01v8      W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XFN5    a6    n5    VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP5_0  t5_0  n5    VDD  VDD sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTN5_0  t5_0  n5    VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP5_1  t5_1  t5_0  VDD  VDD sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XTN5_1  t5_1  t5_0  VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP5_2  S5    t5_1  VDD  VDD sky130_fd_pr__pfet_01v8      W=1.7   L=0.15  ad=0.493  as=0.493  pd=3.98   ps=3.98
-XTN5_2  S5    t5_1  VSS  VSS sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XP5     n5    a5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XR5     n5    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XN5     n5    a5    x5   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XB5     x5    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=6.6   L=0.5   ad=1.914  as=1.914  pd=13.78  ps=13.78
+XFP5    a6    n5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XFN5    a6    n5    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XCNP5   cn5   n5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
+XCNN5   cn5   n5    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
+XDNP5   n5    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732
+XDNN5   n5    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48
+XCAP5   ca5   a6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XCAN5   ca5   a6    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XDAP5   a6    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XDAN5   a6    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XTP5_0  t5    a6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTN5_0  t5    a6    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XTP5_1  S5    t5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XTN5_1  S5    t5    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
 
 * stage 6, dummy
-XP6     n6    a6    VDD  VDD sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XR6     n6    rst   VDD  VDD sky130_fd_pr__pfet_01v8      W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XB6     x6    VBN   VSS  VSS sky130_fd_pr__nfet_01v8      W=0.82  L=0.15  ad=0.2378 as=0.2378 pd=2.22  ps=2.22
-XN6     n6    a6    x6   VSS sky130_fd_pr__nfet_01v8_lvt  W=1.5   L=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58
-XFP6    a7    n6    VDD  VDD sky130_fd_pr__pfet_01v8      W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XFN6    a7    n6    VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP6_0  t6_0  n6    VDD  VDD sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTN6_0  t6_0  n6    VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP6_1  t6_1  t6_0  VDD  VDD sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XTN6_1  t6_1  t6_0  VSS  VSS sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XTP6_2  d6    t6_1  VDD  VDD sky130_fd_pr__pfet_01v8      W=1.7   L=0.15  ad=0.493  as=0.493  pd=3.98   ps=3.98
-XTN6_2  d6    t6_1  VSS  VSS sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XP6     n6    a6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XR6     n6    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XN6     n6    a6    x6   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XB6     x6    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=6.6   L=0.5   ad=1.914  as=1.914  pd=13.78  ps=13.78
+XFP6    a7    n6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XFN6    a7    n6    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XCNP6   cn6   n6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
+XCNN6   cn6   n6    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
+XDNP6   n6    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732
+XDNN6   n6    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48
+XCAP6   ca6   a7    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XCAN6   ca6   a7    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XDAP6   a7    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XDAN6   a7    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XTP6_0  t6    a7    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTN6_0  t6    a7    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 .ends tdc_line_start

@@ -319,6 +319,69 @@ def test_a_code_not_seen_is_missing(tmp_path):
     assert run_codes(tmp_path)["no_missing"] == [0]
 
 
+def test_ideal_prediction_gives_a_20ps_step_and_no_error(tmp_path):
+    write_codes(tmp_path, ideal(), range(16))
+    found = run_codes(tmp_path)
+    assert found["step_ps"][0] == pytest.approx(20.0, abs=1e-6)
+    assert found["inl_worst_lsb"][0] == pytest.approx(0.0, abs=1e-6)
+    assert found["narrowest_code_lsb"][0] == pytest.approx(1.0, abs=1e-6)
+    assert found["narrow_ok"] == [1]
+
+
+def test_a_code_of_0_2_lsb_is_too_narrow(tmp_path):
+    table = ideal()
+    table[8] = 8 * 20.0 - 16.0    # code 7 narrows to 0.2, code 8 widens to 1.8
+    write_codes(tmp_path, table, range(16))
+    found = run_codes(tmp_path)
+    assert found["narrowest_code_lsb"][0] == pytest.approx(0.2, abs=1e-6)
+    assert found["narrow_ok"] == [0]
+    assert found["step_ps"][0] == pytest.approx(20.0, abs=1e-6)
+    assert found["inl_worst_lsb"][0] == pytest.approx(-0.8, abs=1e-6)
+
+
+def test_narrow_ok_turns_at_0_3_lsb(tmp_path):
+    for name, width, passed in (("below", 0.28, 0), ("above", 0.32, 1)):
+        folder = tmp_path / name
+        folder.mkdir()
+        table = ideal()
+        table[8] = table[7] + width * 20.0
+        write_codes(folder, table, range(16))
+        found = run_codes(folder)
+        assert found["narrowest_code_lsb"][0] == pytest.approx(width, abs=1e-6)
+        assert found["narrow_ok"] == [passed]
+
+
+def test_a_40ps_grid_doubles_the_step_but_not_the_widths(tmp_path):
+    # the offset keeps a step taken from T15 alone from passing
+    table = ideal(step_ps=40.0, offset_ps=7.0)
+    table[8] -= 32.0              # code 7 narrows to 0.2
+    write_codes(tmp_path, table, range(16))
+    found = run_codes(tmp_path)
+    assert found["step_ps"][0] == pytest.approx(40.0, abs=1e-3)
+    assert found["narrowest_code_lsb"][0] == pytest.approx(0.2, abs=1e-6)
+    assert found["narrow_ok"] == [0]
+    assert found["inl_worst_lsb"][0] == pytest.approx(-0.8, abs=1e-6)
+
+
+def test_worst_inl_keeps_its_sign_in_either_order(tmp_path):
+    cases = (
+        ("a", {5: -0.42, 10: +0.30}, -0.42),
+        ("b", {5: +0.42, 10: -0.30}, +0.42),
+        ("c", {5: +0.30, 10: -0.42}, -0.42),
+        ("d", {5: -0.30, 10: +0.42}, +0.42),
+    )
+    for name, moves, worst in cases:
+        folder = tmp_path / name
+        folder.mkdir()
+        table = ideal()
+        for k, lsb in moves.items():
+            table[k] += lsb * 20.0
+        write_codes(folder, table, range(16))
+        found = run_codes(folder)
+        assert found["inl_worst_lsb"][0] == pytest.approx(worst, abs=1e-6)
+        assert found["step_ps"][0] == pytest.approx(20.0, abs=1e-6)
+
+
 # ------------------------------------------------------------------
 # Broken inputs
 # ------------------------------------------------------------------
@@ -393,5 +456,36 @@ def test_code_outside_the_range_fails(tmp_path):
     write_codes(tmp_path, ideal(), range(16))
     path = tmp_path / "codes.txt"
     path.write_text(path.read_text() + "400.0 16\n")
+    with pytest.raises(tdc_post.BenchDataError):
+        run_codes(tmp_path)
+
+
+def test_missing_predicted_thresholds_fail(tmp_path):
+    write_codes(tmp_path, ideal(), range(16))
+    (tmp_path / "predicted.txt").unlink()
+    with pytest.raises(tdc_post.BenchDataError):
+        run_codes(tmp_path)
+    assert tdc_post.main(["tdc_post.py", "codes", str(tmp_path)]) == 1
+
+
+def test_garbled_or_short_predicted_thresholds_fail(tmp_path):
+    write_codes(tmp_path, ideal(), range(16))
+    path = tmp_path / "predicted.txt"
+    text = path.read_text()
+    broken = (
+        text.replace("3 2 2 60.0", "3 2 2 6O.0"),
+        text.replace("9 2 0 180.0", "9 2 0 nan"),
+        text.replace("15 5 2 300.0\n", ""),
+        text.replace("15 5 2 300.0", "15 5 2"),
+    )
+    for garbled in broken:
+        assert garbled != text
+        path.write_text(garbled)
+        with pytest.raises(tdc_post.BenchDataError):
+            run_codes(tmp_path)
+
+
+def test_predicted_thresholds_that_fall_with_k_fail(tmp_path):
+    write_codes(tmp_path, {k: (15 - k) * 20.0 for k in range(16)}, range(16))
     with pytest.raises(tdc_post.BenchDataError):
         run_codes(tmp_path)

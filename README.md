@@ -38,36 +38,42 @@ encoder in SystemVerilog turns the grid into the code. The datasheet is
 
 Every figure below comes from the schematic: every analog block as
 transistors with junction areas and estimated wire loads, and the control
-logic in Verilator through d_cosim. The arbiter grid is not drawn yet, so
-no figure comes from an extracted layout, and none comes from the model.
-All figures are from the `signoff run signoff/drivane.toml` that `.ci/run`
-made on a clean clone of commit 456fda0. The schematic is simulated at each
-corner in the following table.
+logic in Verilator through d_cosim. The arbiter grid is drawn and passes
+DRC and LVS in its own configuration, but the converter is not yet
+simulated on the extracted grid (see the pending list), and no figure
+comes from the model. All figures are from RUNREF. The schematic is
+simulated at each corner in the following table.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Wrong codes in 18 conversions at 200 MS/s | 0 | 0 | 0 | 0 | transfer |
-| Step (ps) | 13 to 28, and 19 to 21 at tt | 19.89 | 27.83 | 15.10 | transfer |
-| DNL, least and greatest (LSB) | +-0.5 at tt | -0.05, +0.04 | -0.25, +0.10 | -0.14, +0.23 | transfer |
-| INL, least and greatest (LSB) | +-1 at tt | 0.00, +0.05 | -0.12, +0.24 | -0.12, +0.18 | transfer |
-| Common threshold offset (LSB) | | +0.28 | +0.53 | +0.06 | transfer |
-| Code valid after STOP (ns) | 3.5 | 2.24 | 2.57 | 2.07 | transfer |
-| Reset margin before the next START (ps) | 0 or more | 834 | 597 | 934 | transfer |
-| Last decision before CLK falls (ps) | 0 or more (own) | 459 | 60 | 672 | transfer |
-| Analog power at 200 MS/s (mW) | 3 at tt | 0.94 | 0.73 | 1.23 | transfer |
+| Step (ps) | 13 to 28, and 19 to 21 at tt | 19.90 | 26.96 | 16.33 | transfer |
+| DNL, least and greatest (LSB) | +-0.5 at tt | -0.05, +0.08 | -0.05, +0.08 | -0.11, +0.07 | transfer |
+| INL, least and greatest (LSB) | +-1 at tt | -0.03, +0.07 | -0.04, +0.04 | -0.03, +0.09 | transfer |
+| Common threshold offset (LSB) | | -0.11 | -0.12 | -0.14 | transfer |
+| Code valid after STOP (ns) | 3.5 | 2.16 | 2.45 | 2.02 | transfer |
+| Reset margin before the next START (ps) | 0 or more | 553 | 172 | 719 | transfer |
+| Last decision before CLK falls (ps) | 150 or more (own) | 542 | 215 | 707 | transfer |
+| Analog power at 200 MS/s (mW) | 3 at tt | 1.94 | 1.46 | 2.61 | transfer |
 | Mismatch samples with no missing code | 19 of 20 | | 20 of 20 | | codes |
-| t1/t2 error (%) | +-1.5 (own) | -0.11 | +2.50 | -2.23 | lines |
-| Arbiter decision, 2 ps apart (ps) | 1000 (own) | 342 | 598 | 234 | grid |
+| Narrowest code over 20 samples (LSB) | 0.3 in 19 of 20 (own) | | 0.78 to 0.95 | | codes |
+| t1/t2 error (%) | +-1.5 (own) | -0.42 | -0.60 | -0.14 | lines |
+| t1/t2 sigma, 20 samples (%) | 1 (own) | 0.61 | 0.80 | 0.51 | lines |
+| Worst tap spacing, least to greatest sample (%) | 5 in 19 of 20 (own) | 0.9 to 2.8 | 1.1 to 3.5 | 0.8 to 2.8 | lines |
+| Arbiter decision, 2 ps apart (ps) | 1000 (own) | 306 | 510 | 215 | grid |
 
-The step at ss_cold lies 0.17 ps inside its limit, because t1/t2 drifts
-by +2.5 percent there (design note 2.6). At tt the lines' ratio error
-is +0.78 percent at -20 C and -1.16 percent at 85 C. The threshold
-search and the back-to-back conversions use a 5 ps time step, and the
-thresholds are bisected to 1 ps.
+The step at ss_cold lies 1.04 ps inside its limit and at ss, 1.62 V, 85 C
+the lines give 27.48 ps, so the own row step_margin (1.5 ps inside) is
+open (design note 2.9). At tt the lines' ratio error is -0.55 percent at
+-20 C and -0.25 percent at 85 C. Under the 20 ss_cold samples of the
+codes bench the predicted thresholds, each normalised to its own end
+points, have a sigma of at most 2.21 ps and the DNL a sigma of at most
+0.11 LSB a code. The threshold search and the back-to-back conversions
+use a 5 ps time step, and the thresholds are bisected to 1 ps.
 
-The held trim code is 8 (TRIM3..TRIM0 = 1000). The trim bench finds it at
-tt as the code whose step lies nearest 20 ps (19.92 ps in the trim bench of
-the same run).
+The held trim code is 10 (TRIM3..TRIM0 = 1010). The trim bench finds it
+at tt as the code whose step lies nearest 20 ps (19.98 ps in the trim
+bench of the same run).
 Rows that are not met yet, and parts that are not built, are listed with
 their reasons in [signoff/pending](signoff/pending), which CI prints.
 
@@ -82,7 +88,9 @@ make signoff    # signoff run on every configuration in signoff/
 
 `.ci/run` installs what the tests import, runs both and prints
 `signoff/pending`. `make` alone builds `build/tdc_ctrl_cosim.so`, the
-control logic for ngspice's d_cosim, with `ngspice vlnggen`.
+control logic for ngspice's d_cosim, with `ngspice vlnggen`, and the drawn
+arbiter grid `build/layout/tdc_grid.gds` from `layout/tdc_grid.tcl` with
+Magic (`make layout`).
 
 ## Tools
 
@@ -93,6 +101,8 @@ The project needs these tools of the machine image:
 | `signoff` | The project's sign-off. Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list. |
 | ngspice 45 | Every bench, with KLU and d_cosim |
 | Verilator, through `ngspice vlnggen` | The control logic inside the transistor benches |
+| Magic, with the kit's device generators | The arbiter grid's layout |
+| KLayout's Python module (`$PYTHON_EXE`) | The layout picture in doc/ |
 | Icarus Verilog | The control logic's own testbench |
 | Python 3 with pytest | Post scripts, trim search and their tests |
 
@@ -103,31 +113,32 @@ decks take the control logic through Verilator (see the design notes).
 ## Benches
 
 The benches and their time per run are given in the following table.
-Each time is a run's wall time in the sign-off run of commit 5b6c59b,
-which ran the same benches on 8 cores with up to eight runs at once and
-one ngspice thread a run, so it stands for the run's CPU time.
+Each time is a run's wall time in RUNREF, which ran the benches on 8
+cores with up to eight runs at once and one ngspice thread a run, so it
+stands for the run's CPU time.
 
 | Bench | Kind | What it runs | Time a run (s) |
 |---|---|---|---|
-| transfer | deck, post | Prediction conversion, threshold search (33 to 36 conversions), 18 conversions back to back | tt 583, ss_cold 618, ff_hot 552 |
-| codes | deck, post | Prediction, one conversion a code centre, bisection for a code not seen | ss_cold 215 a sample (391 at most, 20 samples), tt 157 |
-| lines | deck | Both lines launched together into the armed grid | 12 to 17 |
-| bias | deck | Operating point at all 16 trim codes | 1 to 3 |
-| grid | deck | ARM and the grid from tap drivers, offset bisection, two periods | tt 61, ss_cold 50 |
-| trim | command | Bisection over the trim codes at tt | 78 |
+| transfer | deck, post | Prediction conversion, threshold search (32 conversions), 18 conversions back to back | tt 715, ss_cold 776, ff_hot 700 |
+| codes | deck, post | Prediction, one conversion a code centre, bisection for a code not seen | ss_cold 152 to 216 a sample, 185 on average (20 samples) |
+| lines | deck | Both lines launched together into the armed grid | 11 to 26 (75 runs: corners, both supply and temperature ends, 20 samples a corner) |
+| bias | deck | Operating point at all 16 trim codes | 1 |
+| grid | deck | ARM and the grid from tap drivers, offset bisection, two periods | 61 to 66 (schematic grid) |
+| trim | command | Bisection over the trim codes at tt | 64 |
 
-The codes time at tt is from `signoff sim` without mismatch. In the CI
-run of the results above, the benches took 14 minutes, the planted faults
-11 s and the whole of `.ci/run` 14.4 minutes on 8 cores.
+The grid bench of signoff/tdc_grid.toml runs on the extracted grid. The
+whole run of signoff/drivane.toml took 21 minutes and its two planted
+faults 16 s.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a block |
+| layout/ | Magic script of the arbiter grid |
 | benches/ | ngspice decks, their shared includes, post scripts and the trim search |
 | rtl/ | tdc_ctrl |
 | tb/ | Testbench of tdc_ctrl and its cosimulation wrapper |
-| signoff/ | drivane.toml, the locked limits and the pending list |
-| doc/ | Datasheet, design review and design notes |
+| signoff/ | drivane.toml, tdc_grid.toml, the locked limits and the pending list |
+| doc/ | Datasheet, design review, design notes, and the layout picture with its script |
 | tests/ | Own tests, planted faults in tests/faults |
