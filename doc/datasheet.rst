@@ -71,6 +71,21 @@ block is a hand-written ngspice subcircuit under ``spice/``.
    * - tdc_ctrl
      - Bubble-correcting encoder and conversion registers (SystemVerilog).
 
+The arbiter grid is drawn in Magic from the kit's device generators and
+hand-placed shapes, as a 6 by 4 array of one arbiter cell in one
+orientation with a dummy cell at each end of every row. Each start tap
+runs along its row on metal4, each stop tap down its column on metal3,
+ARM reaches every tail from a spine over the top row, and the Q outputs
+leave on the bottom edge. The grid measures 66.8 by 74.2 um (4957 um^2
+from LVS), and is shown in the following figure, drawn by
+``doc/plot_layout.py`` from the GDS that ``make layout`` builds.
+
+.. figure:: tdc_grid_layout.png
+   :width: 70%
+
+   The drawn arbiter grid (layout, from layout/tdc_grid.tcl at the
+   commit of this datasheet).
+
 3 Pins
 ======
 
@@ -215,14 +230,14 @@ is then held at every corner. Codes 0 to 15 set the line current from
 on the starved third of each stage only, so the step at typical moves
 from 21.4 ps at code 0 to 19.6 ps at code 15, about 0.12 ps a code (trim
 bench at tt, step taken as (T15 - T1)/14 from the tap delays). The held
-code is 10, whose step lies nearest 20 ps. All figures are from the
-schematic in RUNREF.
+code is 10, whose step lies nearest 20 ps. All figures are from
+RUNREF, with the bias and lines as schematics and the grid extracted.
 
 4.5 Matching
 ------------
 
 The spread over fixed-seed mismatch samples is given in the following
-table, from the schematic in RUNREF. The lines bench runs 20 samples at
+table, from RUNREF with the arbiter grid extracted. The lines bench runs 20 samples at
 each corner, and the codes bench 20 samples at ss_cold with the trim
 held. The threshold sigma and the DNL sigma come from each codes sample's
 predicted thresholds, normalised to that sample's own end points.
@@ -236,20 +251,20 @@ predicted thresholds, normalised to that sample's own end points.
      - ss_cold
      - ff_hot
    * - Step t1 - t2 (lines), least to greatest (ps)
-     - 19.03 to 20.56
-     - 25.29 to 27.71
-     - 15.66 to 16.96
+     - 18.95 to 20.55
+     - 25.28 to 27.78
+     - 15.67 to 16.98
    * - t1/t2 sigma (percent)
-     - 0.61
-     - 0.80
-     - 0.51
+     - 0.62
+     - 0.82
+     - 0.52
    * - Worst tap spacing, least to greatest sample (percent)
-     - 0.9 to 2.8
-     - 1.1 to 3.5
-     - 0.8 to 2.8
+     - 0.9 to 3.4
+     - 1.3 to 3.9
+     - 1.1 to 3.3
    * - Threshold sigma after end-point fit, largest (ps)
      -
-     - 2.21
+     - 2.30
      -
    * - DNL sigma of a code, largest (LSB)
      -
@@ -257,11 +272,11 @@ predicted thresholds, normalised to that sample's own end points.
      -
    * - Narrowest code, least to greatest sample (LSB)
      -
-     - 0.78 to 0.95
+     - 0.75 to 0.94
      -
    * - Worst INL of a sample, largest magnitude (LSB)
      -
-     - 0.21
+     - 0.22
      -
    * - Samples with no missing code
      -

@@ -165,7 +165,7 @@ factor to the corner VT shift as well as to mismatch, so a 0.42/0.15 um
 diode rises more at ss than the wide starvers and raises their current
 there. A 1.75/0.5 um diode gave 1.43 times and four separate 0.42/0.15 um
 diodes give 1.33 times, with half the mismatch of one. The step is now
-20.0, 26.7 and 16.5 ps at tt, ss_cold and ff_hot (lines bench), 1.3 ps
+20.0, 26.7 and 16.5 ps at tt, ss_cold and ff_hot (lines bench, trim code 8), 1.3 ps
 inside the 28 ps limit at ss_cold, short of the 1.5 ps goal. The trim
 now acts on the starved third of each stage only, so it moves the step
 at tt from 21.4 ps (code 0) to 19.6 ps (code 15), and the code nearest
@@ -195,29 +195,55 @@ the arbiters idle.
 3.3 Drawn grid slower and offset after extraction
 -------------------------------------------------
 
-The first drawn grid (layout/tdc_grid.tcl) passed DRC and LVS, but its
-cell routed the decision nodes through shared channel tracks, which put
-8.2 fF (outs) and 8.4 fF (outp) of wire on nodes of about 5 fF of device
-capacitance. On the extracted grid a decision 2 ps from threshold took
-1.25 ns at tt against 0.34 ns on the schematic, and the threshold moved
-with position in the array and with the held Q by up to 3 ps, so the
-grid bench decided the -2 ps case wrongly at every corner. Skewing the
-decision inverters to trip late removed the latch's kick but slowed a
-2 ps decision to 1.5 ns at tt, and was dropped. The core devices (input
-pair, cross-coupled pairs, tail) are now twice as wide, which halves the
-weight of a given coupling mismatch; the extracted grid then decides
-every arbiter right at +-2 ps at tt and ff_hot, still in about 1 ns at
-tt. The decision nodes' wiring has to come down to a few fF before the
-converter is signed off on the extracted grid, and the grid stays
-schematic in the converter's own configuration until then.
+The first drawn grid passed DRC and LVS, but its 22 um wide cell routed
+the decision nodes through shared channel tracks, which put 9.0 fF (outs)
+and 9.2 fF (outp) of wire on nodes of about 5 fF of device capacitance,
+and 10.4 fF on qp against 7.3 fF on qs. On the extracted grid a decision
+2 ps from threshold took 1.25 ns at tt against 0.34 ns on the schematic,
+and the threshold moved with position in the array and with the held Q
+by up to 3 ps, so the grid bench decided the -2 ps case wrongly at every
+corner. Skewing the decision inverters to trip late removed the latch's
+kick but slowed a 2 ps decision to 1.5 ns at tt, and was dropped. The
+core devices (input pair, cross-coupled pairs, tail) are now twice as
+wide, which halves the weight of a given coupling mismatch.
+
+The cell is now drawn as two mirror halves about a vertical axis, 14.95
+by 11.36 um. Each half holds its input and cross-coupled NMOS in one
+diffusion under the cross-coupled PMOS on the same gate line, each
+decision node runs up one metal1 column, the cross-coupling straps are
+local interconnect of equal length, the stop tap comes down the axis on
+metal3 and the start tap runs along the row on metal4, and the latch
+outputs cross the core on metal4. The decision nodes carry 2.4 fF each,
+equal within 0.02 fF, and qp and qs 2.5 and 2.4 fF. A 2 ps decision
+takes 494, 868 and 351 ps at tt, ss_cold and ff_hot on the extracted
+grid, every arbiter decides right at +-2 ps, and the offset is under
+0.4 ps (grid configuration). Layout traps met on the way: a poly notch of
+0.01 um beside a contact pad on a narrower bar (poly.2), poly contacts
+0.235 um from P diffusion (licon.9 with psdm.5a), metal1 pads of contacts
+on 0.26 um bars too near the rails (met1.2), and a metal3 via pad near the
+grid's ARM column that only the grid-level check sees (met3.2).
 
 3.4 ARM buffer for the drawn grid
 ---------------------------------
 
-The extracted ARM net carries about 0.25 pF of wire, and with the wider
-tails the first ARM buffer (12/6 um) rose 0.37 ns after CLK at ss_cold.
-The buffer is now a 6/3 um stage into a 36/18 um stage, and ARM follows
-CLK by 0.19 ns at ss_cold on the extracted grid.
+The extracted ARM net of the first drawn grid carried about 0.25 pF of
+wire, and with the wider tails the first ARM buffer (12/6 um) rose 0.37
+ns after CLK at ss_cold. The buffer is now a 6/3 um stage into a 36/18
+um stage, and ARM follows CLK by 0.17 ns at ss_cold on the extracted
+grid (grid bench).
+
+3.5 Decision margin on the extracted grid
+-----------------------------------------
+
+On the extracted grid at ss_cold, with START late in its window and the
+interval 0.1 LSB from a threshold, the last Q settles 18 ps after CLK
+falls at its 2.4 ns minimum high time (transfer, every code still right,
+because ARM falls about 0.17 ns after CLK). The schematic grid gave 215
+ps. The slowest decision is in the top row, whose Q line is the longest
+(about 10 fF of wire plus the 5 fF encoder input) and is driven by the
+0.42 um output NMOS. A 2/1 um output buffer is the next step, and the
+hand-drawn cell has to be widened for it. The own row decision_margin
+(150 ps) stays open until then.
 
 4 Benches
 =========

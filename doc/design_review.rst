@@ -155,7 +155,8 @@ The findings of both reviews are given in the following table.
        its nodes' gate and drain loads, so t1/t2 holds within 0.6
        percent (design note 2.8). The step is 26.7 ps at ss_cold and
        27.7 ps at ss, 1.62 V, 85 C, which is inside 28 ps but not the
-       1.5 ps that the goal asks (design note 2.9).
+       1.5 ps that the goal asks (design note 2.9). The own row
+       step_margin is open with three recorded attempts.
      - lines ``line_ratio``, ``line_ratio_temperature``,
        ``line_step_supply`` and ``line_step_temperature``, and transfer
        ``step`` (RUNREF).
@@ -163,20 +164,21 @@ The findings of both reviews are given in the following table.
      - With START late, Q settled 60 ps before CLK fell at ss_cold, and
        the grid's wiring would slow it.
      - moderate
-     - Taps one inverter shorter and the ARM buffer sized for the drawn
-       grid. The own row now asks 150 ps. On the extracted grid a 2 ps
-       decision still takes about 1 ns at tt, so the grid stays
-       schematic in the converter's configuration (design note 3.3).
-     - transfer ``decision_margin`` on the schematic grid (RUNREF). The
-       extracted grid is pending.
+     - Taps one inverter shorter, a compact symmetric arbiter cell with
+       2.4 fF on each decision node, and the ARM buffer sized for the
+       drawn grid. On the extracted grid the margin is 386 ps at tt and
+       586 ps at ff_hot, but -18 ps at ss_cold, where the top row's long
+       Q line needs a wider output buffer (design note 3.5). The own row
+       asks 150 ps and is open.
+     - transfer ``decision_margin`` on the extracted grid (RUNREF).
    * - R1-5
      - Probes through tdc_core into the grid name no node once the grid
        is extracted.
      - moderate
      - tdc_core is tdc_front plus tdc_grid, and the conversion benches
        place both at their top level (design note 4.6).
-     - The grid configuration's bench on the extracted grid, whose
-       ``.ic`` and probes start at the grid's own instance.
+     - Every conversion bench on the extracted grid, whose ``.ic`` and
+       probes start at the grid's own instance (RUNREF).
    * - R1-6
      - A 1 ps bisection with a 5 ps print step was never checked against
        a finer step.

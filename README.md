@@ -36,43 +36,48 @@ encoder in SystemVerilog turns the grid into the code. The datasheet is
 
 ## Results
 
-Every figure below comes from the schematic: every analog block as
-transistors with junction areas and estimated wire loads, and the control
-logic in Verilator through d_cosim. The arbiter grid is drawn and passes
-DRC and LVS in its own configuration, but the converter is not yet
-simulated on the extracted grid (see the pending list), and no figure
-comes from the model. All figures are from RUNREF. The schematic is
-simulated at each corner in the following table.
+Every figure below comes from transistors: the arbiter grid extracted
+from its layout (capacitance only), the bias, lines and ARM buffer as
+schematics with junction areas and estimated wire loads, and the control
+logic in Verilator through d_cosim. No figure comes from the model. All
+figures are from RUNREF, at each corner in the following table.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Wrong codes in 18 conversions at 200 MS/s | 0 | 0 | 0 | 0 | transfer |
-| Step (ps) | 13 to 28, and 19 to 21 at tt | 19.90 | 26.96 | 16.33 | transfer |
-| DNL, least and greatest (LSB) | +-0.5 at tt | -0.05, +0.08 | -0.05, +0.08 | -0.11, +0.07 | transfer |
-| INL, least and greatest (LSB) | +-1 at tt | -0.03, +0.07 | -0.04, +0.04 | -0.03, +0.09 | transfer |
-| Common threshold offset (LSB) | | -0.11 | -0.12 | -0.14 | transfer |
-| Code valid after STOP (ns) | 3.5 | 2.16 | 2.45 | 2.02 | transfer |
-| Reset margin before the next START (ps) | 0 or more | 553 | 172 | 719 | transfer |
-| Last decision before CLK falls (ps) | 150 or more (own) | 542 | 215 | 707 | transfer |
-| Analog power at 200 MS/s (mW) | 3 at tt | 1.94 | 1.46 | 2.61 | transfer |
+| Step (ps) | 13 to 28, and 19 to 21 at tt | 19.90 | 26.81 | 16.20 | transfer |
+| DNL, least and greatest (LSB) | +-0.5 at tt | -0.10, +0.11 | -0.05, +0.09 | -0.10, +0.11 | transfer |
+| INL, least and greatest (LSB) | +-1 at tt | -0.03, +0.11 | -0.02, +0.09 | -0.03, +0.13 | transfer |
+| Common threshold offset (LSB) | | -0.15 | -0.13 | -0.14 | transfer |
+| Code valid after STOP (ns) | 3.5 | 2.40 | 2.81 | 2.20 | transfer |
+| Reset margin before the next START (ps) | 0 or more | 529 | 143 | 698 | transfer |
+| Last decision before CLK falls (ps) | 150 or more (own) | 386 | **-18** | 586 | transfer |
+| Analog power at 200 MS/s (mW) | 3 at tt | 2.15 | 1.63 | 2.86 | transfer |
 | Mismatch samples with no missing code | 19 of 20 | | 20 of 20 | | codes |
-| Narrowest code over 20 samples (LSB) | 0.3 in 19 of 20 (own) | | 0.78 to 0.95 | | codes |
-| t1/t2 error (%) | +-1.5 (own) | -0.42 | -0.60 | -0.14 | lines |
-| t1/t2 sigma, 20 samples (%) | 1 (own) | 0.61 | 0.80 | 0.51 | lines |
-| Worst tap spacing, least to greatest sample (%) | 5 in 19 of 20 (own) | 0.9 to 2.8 | 1.1 to 3.5 | 0.8 to 2.8 | lines |
-| Arbiter decision, 2 ps apart (ps) | 1000 (own) | 306 | 510 | 215 | grid |
+| Narrowest code over 20 samples (LSB) | 0.3 in 19 of 20 (own) | | 0.75 to 0.94 | | codes |
+| t1/t2 error (%) | +-1.5 (own) | -0.32 | -0.61 | -0.22 | lines |
+| t1/t2 sigma, 20 samples (%) | 1 (own) | 0.62 | 0.82 | 0.52 | lines |
+| Worst tap spacing, least to greatest sample (%) | 5 in 19 of 20 (own) | 0.9 to 3.4 | 1.3 to 3.9 | 1.1 to 3.3 | lines |
+| Arbiter decision, 2 ps apart (ps) | 1000 (own) | 494 | 868 | 351 | grid |
 
-The step at ss_cold lies 1.04 ps inside its limit and at ss, 1.62 V, 85 C
-the lines give 27.48 ps, so the own row step_margin (1.5 ps inside) is
-open (design note 2.9). At tt the lines' ratio error is -0.55 percent at
--20 C and -0.25 percent at 85 C. Under the 20 ss_cold samples of the
-codes bench the predicted thresholds, each normalised to its own end
-points, have a sigma of at most 2.21 ps and the DNL a sigma of at most
-0.11 LSB a code. The threshold search and the back-to-back conversions
-use a 5 ps time step, and the thresholds are bisected to 1 ps.
+The last decision at ss_cold settles 18 ps after CLK falls, so the own
+row decision_margin is open (design note 3.5). Every code is still right
+there, because ARM falls about 0.17 ns after CLK. The step at ss_cold lies
+1.19 ps inside its limit and at ss, 1.62 V, 85 C the lines give 27.45 ps,
+so the own row step_margin (1.5 ps inside) is open as well (design note
+2.9). At tt the lines' ratio error is -0.44 percent at -20 C and -0.28
+percent at 85 C. Under the 20 ss_cold samples of the codes bench the
+predicted thresholds, each normalised to its own end points, have a
+sigma of at most 2.30 ps and the DNL a sigma of at most 0.11 LSB a code.
+The threshold search and the back-to-back conversions use a 5 ps time
+step, and the thresholds are bisected to 1 ps.
+
+The drawn grid (signoff/tdc_grid.toml) has no DRC error in the kit's
+KLayout deck or in Magic, matches its schematic in LVS (600 devices, 37
+ports) and measures 66.8 by 74.2 um.
 
 The held trim code is 10 (TRIM3..TRIM0 = 1010). The trim bench finds it
-at tt as the code whose step lies nearest 20 ps (19.98 ps in the trim
+at tt as the code whose step lies nearest 20 ps (19.96 ps in the trim
 bench of the same run).
 Rows that are not met yet, and parts that are not built, are listed with
 their reasons in [signoff/pending](signoff/pending), which CI prints.
