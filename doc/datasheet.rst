@@ -83,8 +83,9 @@ from LVS), and is shown in the following figure, drawn by
 .. figure:: tdc_grid_layout.png
    :width: 70%
 
-   The drawn arbiter grid (layout, from layout/tdc_grid.tcl at the
-   commit of this datasheet).
+   The drawn arbiter grid (layout, drawn by doc/plot_layout.py from the
+   GDS that make layout builds from layout/tdc_grid.tcl of commit
+   10fc81e).
 
 3 Pins
 ======
@@ -231,16 +232,19 @@ on the starved third of each stage only, so the step at typical moves
 from 21.4 ps at code 0 to 19.6 ps at code 15, about 0.12 ps a code (trim
 bench at tt, step taken as (T15 - T1)/14 from the tap delays). The held
 code is 10, whose step lies nearest 20 ps. All figures are from
-RUNREF, with the bias and lines as schematics and the grid extracted.
+the sign-off run that .ci/run made on a clean clone of commit 10fc81e,
+with the bias and lines as schematics and the grid extracted.
 
 4.5 Matching
 ------------
 
 The spread over fixed-seed mismatch samples is given in the following
-table, from RUNREF with the arbiter grid extracted. The lines bench runs 20 samples at
-each corner, and the codes bench 20 samples at ss_cold with the trim
-held. The threshold sigma and the DNL sigma come from each codes sample's
-predicted thresholds, normalised to that sample's own end points.
+table, from the sign-off run that .ci/run made on a clean clone of
+commit 10fc81e, with the arbiter grid extracted. The lines bench runs 20
+samples at each corner, and the codes bench 20 samples at ss_cold with
+the trim held. The threshold sigma and the DNL sigma come from each
+codes sample's predicted thresholds, normalised to that sample's own end
+points.
 
 .. list-table::
    :header-rows: 1
@@ -296,8 +300,8 @@ mode. Only the TDC is ported.
 The step is coarser. About two thirds of a 60 ps stage of these lines
 is the fixed delay of its inverters at tt (lines bench, schematic, design
 note 2.9), so the 20 ps step is reached by stages of 80 and 60 ps whose
-difference is the step. A 5 ps step would need a stage difference that the mismatch of
-these devices does not hold across the grid.
+difference is the step. A 5 ps step would need a stage difference that
+the mismatch of these devices does not hold across the grid.
 
 Only the 4-bit mode is built. The 5-bit mode needs a second arbiter
 arrangement and a finer step, and is left for a later version.

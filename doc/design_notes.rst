@@ -331,3 +331,144 @@ and again with ``tran 1p`` and ``reltol = 1e-4``, each followed by five
 further halvings to 0.03 ps. The two agree within 0.06 ps (158.88 and
 158.94 ps), so the 5 ps step is fine enough for a 1 ps bisection. The
 fine run took 178 s against 59 s.
+
+5 Crossed corners
+=================
+
+The lines, bias and grid benches were run once outside CI at the
+crossings of the specification's supply and temperature ranges and with
+the passives crossed against the transistors, with the trim held at code
+10. The lines and bias ran on their schematics and the grid bench on the
+extracted grid, each with ``signoff sim`` (the two passive crossings
+through a configuration with those corners, kept out of the project) on
+the circuits of commit 10fc81e. The figures are given in the following
+table, against the three locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 9 9 9 9 9 9 9 9
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss 1.98 V -20 C
+     - ss 1.62 V 85 C
+     - ff 1.62 V 85 C
+     - ff 1.98 V -20 C
+     - ss, low R and C
+     - ff, high R and C
+   * - t1 (ps)
+     - 80.2
+     - 108
+     - 65.4
+     - 74.7
+     - 112
+     - 85.2
+     - 59.6
+     - 105
+     - 70.6
+   * - t2 (ps)
+     - 60.4
+     - 81.7
+     - 49.1
+     - 56.4
+     - 84.1
+     - 64.0
+     - 44.7
+     - 79.5
+     - 52.5
+   * - t1/t2 error (percent)
+     - -0.42
+     - -0.60
+     - -0.14
+     - -0.67
+     - -0.51
+     - -0.21
+     - -0.06
+     - -0.62
+     - +0.81
+   * - Step t1 - t2 (ps)
+     - 19.8
+     - 26.6
+     - 16.3
+     - 18.3
+     - 27.5
+     - 21.2
+     - 14.9
+     - 25.8
+     - 18.1
+   * - Worst tap spacing (percent)
+     - 1.09
+     - 0.83
+     - 1.47
+     - 1.05
+     - 1.03
+     - 1.25
+     - 1.49
+     - 0.83
+     - 1.55
+   * - Last tap back at rest after IN falls (ps)
+     - 732
+     - 1108
+     - 568
+     - 741
+     - 992
+     - 740
+     - 594
+     - 1112
+     - 553
+   * - Replica current (uA)
+     - 517
+     - 527
+     - 509
+     - 735
+     - 474
+     - 359
+     - 577
+     - 654
+     - 391
+   * - Smallest trim step (percent)
+     - 2.71
+     - 2.27
+     - 3.01
+     - 2.45
+     - 2.33
+     - 2.89
+     - 2.98
+     - 2.31
+     - 2.92
+   * - Grid decision, 2 ps apart (ps)
+     - 494
+     - 868
+     - 351
+     - 522
+     - 813
+     - 481
+     - 332
+     - 832
+     - 373
+   * - Both decisions held
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+
+Every crossing holds the step within 13 to 28 ps, t1/t2 within 1.5
+percent, the tap spacing within 5 percent and the grid's decision within
+1000 ps. The step at ss, 1.62 V, 85 C (27.5 ps) lies only 0.5 ps inside
+its limit, and both supply and both temperature ends are now own rows
+of the lines bench at every corner (line_step_supply and
+line_step_temperature), which cover the first four crossings. The
+replica current at ss, 1.98 V, -20 C (735 uA) lies above the 350 to 700 uA
+window of the own row bias_current, which was set at the three locked
+corners. The bias follows the supply there as its (VDD - VGS)/R
+reference does, and the step (18.3 ps) is well inside its limits, so the
+window and not the bias is what misses. It is listed in the pending list
+and not widened.
+

@@ -14,7 +14,9 @@ specification and the plan. They worked concrete cases through it at the
 worst corner with real loads, recomputed its budgets and reported only
 faults that they could show with a failing case. A second reading of the
 plan added the cases SR-1 to SR-3, and a review of the first circuit
-the cases R1-1 to R1-6. Every case that held is listed below
+the cases R1-1 to R1-6. The CI run named in the table is the sign-off
+run that .ci/run made on a clean clone of commit 10fc81e, with the
+arbiter grid extracted. Every case that held is listed below
 with its fix and the test or run that covers it. A cover marked pending
 belongs to a part that is not built yet and stands in ``signoff/pending``.
 
@@ -138,7 +140,7 @@ The findings of both reviews are given in the following table.
        place of one (design notes 2.7 and 2.9). An own row holds the
        narrowest code at 0.3 LSB or more in 19 of 20 samples.
      - codes ``narrow_code_yield`` and ``missing_codes`` at ss_cold
-       (RUNREF).
+       (CI run).
    * - R1-2
      - The lines under 20 samples gave a t1/t2 sigma of 3.4 to 5.1
        percent and a worst tap spacing of 6 to 46 percent.
@@ -146,7 +148,7 @@ The findings of both reviews are given in the following table.
      - As R1-1. The random spacing error is 0.7 to 1.4 percent of a
        stage and no sample exceeds 3.5 percent (design note 2.7).
      - lines ``line_ratio_spread`` and ``line_spacing_yield``, 20 samples
-       at every corner (RUNREF).
+       at every corner (CI run).
    * - R1-3
      - The step at ss_cold lay 0.17 ps inside 28 ps, because t1/t2 drifted
        +2.5 percent there.
@@ -159,7 +161,7 @@ The findings of both reviews are given in the following table.
        step_margin is open with three recorded attempts.
      - lines ``line_ratio``, ``line_ratio_temperature``,
        ``line_step_supply`` and ``line_step_temperature``, and transfer
-       ``step`` (RUNREF).
+       ``step`` (CI run).
    * - R1-4
      - With START late, Q settled 60 ps before CLK fell at ss_cold, and
        the grid's wiring would slow it.
@@ -170,7 +172,7 @@ The findings of both reviews are given in the following table.
        586 ps at ff_hot, but -18 ps at ss_cold, where the top row's long
        Q line needs a wider output buffer (design note 3.5). The own row
        asks 150 ps and is open.
-     - transfer ``decision_margin`` on the extracted grid (RUNREF).
+     - transfer ``decision_margin`` on the extracted grid (CI run).
    * - R1-5
      - Probes through tdc_core into the grid name no node once the grid
        is extracted.
@@ -178,7 +180,7 @@ The findings of both reviews are given in the following table.
      - tdc_core is tdc_front plus tdc_grid, and the conversion benches
        place both at their top level (design note 4.6).
      - Every conversion bench on the extracted grid, whose ``.ic`` and
-       probes start at the grid's own instance (RUNREF).
+       probes start at the grid's own instance (CI run).
    * - R1-6
      - A 1 ps bisection with a 5 ps print step was never checked against
        a finer step.

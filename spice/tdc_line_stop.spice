@@ -13,8 +13,10 @@ XLN1    l1    IN    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1     L=0.15  ad=0
 XLP2    a0    l1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ same edge as a fast inverter
 XLN2    a0    l1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
-* rst pulls every starved node up at once when IN falls, so the lines
-* are back at rest within about 0.3 ns of the falling edge at tt.
+* rst turns on every reset pull-up when IN falls. A starved node rises
+* once its own switch is off, so the reset ripples down the line and the
+* last tap is back at rest 0.73 ns after IN falls at tt (1.1 ns at
+* ss_cold).
 XRP     rst   l1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ rises before a0 so stage 0 sees no fight
 XRN     rst   l1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 

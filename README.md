@@ -40,7 +40,8 @@ Every figure below comes from transistors: the arbiter grid extracted
 from its layout (capacitance only), the bias, lines and ARM buffer as
 schematics with junction areas and estimated wire loads, and the control
 logic in Verilator through d_cosim. No figure comes from the model. All
-figures are from RUNREF, at each corner in the following table.
+figures are from the `signoff run` that `.ci/run` made on a clean clone
+of commit 10fc81e, at each corner in the following table.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -87,7 +88,7 @@ their reasons in [signoff/pending](signoff/pending), which CI prints.
 Two commands build and check everything from a clean clone:
 
 ```
-make test       # builds the cosimulation library, runs the own tests
+make test       # builds the cosimulation library and the layout, runs the own tests
 make signoff    # signoff run on every configuration in signoff/
 ```
 
@@ -118,22 +119,25 @@ decks take the control logic through Verilator (see the design notes).
 ## Benches
 
 The benches and their time per run are given in the following table.
-Each time is a run's wall time in RUNREF, which ran the benches on 8
+Each time is a run's wall time in the `signoff run` that `.ci/run` made
+on a clean clone of commit 10fc81e, which ran the benches on 8
 cores with up to eight runs at once and one ngspice thread a run, so it
 stands for the run's CPU time.
 
 | Bench | Kind | What it runs | Time a run (s) |
 |---|---|---|---|
-| transfer | deck, post | Prediction conversion, threshold search (32 conversions), 18 conversions back to back | tt 715, ss_cold 776, ff_hot 700 |
-| codes | deck, post | Prediction, one conversion a code centre, bisection for a code not seen | ss_cold 152 to 216 a sample, 185 on average (20 samples) |
-| lines | deck | Both lines launched together into the armed grid | 11 to 26 (75 runs: corners, both supply and temperature ends, 20 samples a corner) |
+| transfer | deck, post | Prediction conversion, threshold search (32 conversions), 18 conversions back to back | tt 705, ss_cold 751, ff_hot 665 |
+| codes | deck, post | Prediction, one conversion a code centre, bisection for a code not seen | ss_cold 169 to 224 a sample, 189 on average (20 samples) |
+| lines | deck | Both lines launched together into the armed grid | 14 to 21 (75 runs: corners, both supply and temperature ends, 20 samples a corner) |
 | bias | deck | Operating point at all 16 trim codes | 1 |
-| grid | deck | ARM and the grid from tap drivers, offset bisection, two periods | 61 to 66 (schematic grid) |
-| trim | command | Bisection over the trim codes at tt | 64 |
+| grid | deck | ARM and the extracted grid from tap drivers, offset bisection, two periods | 98 to 100 |
+| trim | command | Bisection over the trim codes at tt | 97 |
 
-The grid bench of signoff/tdc_grid.toml runs on the extracted grid. The
-whole run of signoff/drivane.toml took 21 minutes and its two planted
-faults 16 s.
+In that run the benches of signoff/drivane.toml took 17 minutes and its
+two planted faults 21 s. signoff/tdc_grid.toml took about 2.5 minutes:
+DRC 9 s, LVS and extraction 4 s each, the grid bench 122 s at its three
+corners, and its layout fault 5 s. The whole of `.ci/run` took 19.7
+minutes on 8 cores and 132 CPU-minutes.
 
 ## Files
 
