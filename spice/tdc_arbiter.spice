@@ -24,7 +24,7 @@ XMXP  xp   ARM  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 * output inverters
 * Drive the latch through inverters, because a NAND latch on outs and outp
 * loads them by its held state and gives an offset of over 1 ps that follows Q.
-XMIS1 set  outs VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ trips late
+XMIS1 set  outs VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ strong pull-up for an early trip
 XMIS2 set  outs VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIP1 rst  outp VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIP2 rst  outp VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
