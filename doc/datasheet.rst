@@ -71,8 +71,9 @@ block is a hand-written ngspice subcircuit under ``spice/``.
    * - tdc_ctrl
      - Bubble-correcting encoder and conversion registers (SystemVerilog).
 
-The arbiter grid is drawn in Magic from the kit's device generators and
-hand-placed shapes, as a 6 by 4 array of one arbiter cell in one
+The arbiter grid is drawn in Magic, with every device painted as
+shapes by the script rather than placed from the kit's device
+generators (see the pending list), as a 6 by 4 array of one arbiter cell in one
 orientation with a dummy cell at each end of every row. Each start tap
 runs along its row on metal4, each stop tap down its column on metal3,
 ARM reaches every tail from a spine over the top row, and the Q outputs

@@ -208,7 +208,11 @@ core devices (input pair, cross-coupled pairs, tail) are now twice as
 wide, which halves the weight of a given coupling mismatch.
 
 The cell is now drawn as two mirror halves about a vertical axis, 14.95
-by 11.36 um. Each half holds its input and cross-coupled NMOS in one
+by 11.36 um. Its devices are painted as shapes by the script, because
+the kit's generators place each device as a closed cell with its own
+contacts and pads, and the shared diffusions and short straps below
+could not be made from them. The specification asks for the generators,
+so this stands open in the pending list. Each half holds its input and cross-coupled NMOS in one
 diffusion under the cross-coupled PMOS on the same gate line, each
 decision node runs up one metal1 column, the cross-coupling straps are
 local interconnect of equal length, the stop tap comes down the axis on
@@ -241,8 +245,10 @@ falls at its 2.4 ns minimum high time (transfer, every code still right,
 because ARM falls about 0.17 ns after CLK). The schematic grid gave 215
 ps. The slowest decision is in the top row, whose Q line is the longest
 (about 10 fF of wire plus the 5 fF encoder input) and is driven by the
-0.42 um output NMOS. A 2/1 um output buffer is the next step, and the
-hand-drawn cell has to be widened for it. The own row decision_margin
+0.42 um output NMOS. A 2/1 um output buffer is the next step. It was
+tried in the schematic and the script's size table, but the cell draws
+the buffer at the latch rows' widths, so LVS failed and the change was
+reverted; the cell has to be widened for it. The own row decision_margin
 (150 ps) stays open until then.
 
 4 Benches
@@ -331,6 +337,17 @@ and again with ``tran 1p`` and ``reltol = 1e-4``, each followed by five
 further halvings to 0.03 ps. The two agree within 0.06 ps (158.88 and
 158.94 ps), so the 5 ps step is fine enough for a 1 ps bisection. The
 fine run took 178 s against 59 s.
+
+4.9 Transient stopped on its last breakpoint
+--------------------------------------------
+
+After the arbiter and ARM buffer changes, one search conversion of the
+transfer bench at tt aborted with "Timestep too small" at 1.597 ns, the
+run's end, and the whole run gave no figure. Each search conversion
+ended its transient exactly at the last point of the START and STOP
+sources, and ngspice can fail on a breakpoint at the stop time. The last
+source point of the transfer, codes and prediction conversions now lies
+1 ns beyond the run's end.
 
 5 Crossed corners
 =================

@@ -107,7 +107,7 @@ The project needs these tools of the machine image:
 | `signoff` | The project's sign-off. Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list. |
 | ngspice 45 | Every bench, with KLU and d_cosim |
 | Verilator, through `ngspice vlnggen` | The control logic inside the transistor benches |
-| Magic, with the kit's device generators | The arbiter grid's layout |
+| Magic | The arbiter grid's layout |
 | KLayout's Python module (`$PYTHON_EXE`) | The layout picture in doc/ |
 | Icarus Verilog | The control logic's own testbench |
 | Python 3 with pytest | Post scripts, trim search and their tests |
