@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# tdc_grid.tcl  Arbiter grid drawn as mirrored hand-placed devices
+# tdc_grid.tcl  Arbiter grid from the kit's device generators
 # ------------------------------------------------------------------
 
 # ------------------------------------------------------------------
@@ -19,20 +19,20 @@ set devices {
                  MRP    pfet  0.42  0.15  outp  ARM   VDD
                  MXS    pfet  0.42  0.15  xs    ARM   VDD
                  MXP    pfet  0.42  0.15  xp    ARM   VDD
-                 MIS1   pfet  0.84  0.15  set   outs  VDD
-                 MIS2   nfet  0.42  0.15  set   outs  VSS
-                 MIP1   pfet  0.84  0.15  rst   outp  VDD
-                 MIP2   nfet  0.42  0.15  rst   outp  VSS
-                 LP1    pfet  0.84  0.15  lp    set   VDD
-                 LP2    pfet  0.84  0.15  qp    qs    lp
-                 LP3    nfet  0.42  0.15  qp    set   VSS
-                 LP4    nfet  0.42  0.15  qp    qs    VSS
-                 LS1    pfet  0.84  0.15  ls    rst   VDD
-                 LS2    pfet  0.84  0.15  qs    qp    ls
-                 LS3    nfet  0.42  0.15  qs    rst   VSS
-                 LS4    nfet  0.42  0.15  qs    qp    VSS
-                 MOP    pfet  0.84  0.15  Q     qp    VDD
-                 MON    nfet  0.42  0.15  Q     qp    VSS
+                 MIS1   pfet  1.26  0.15  set   outs  VDD
+                 MIS2   nfet  0.63  0.15  set   outs  VSS
+                 MIP1   pfet  1.26  0.15  rst   outp  VDD
+                 MIP2   nfet  0.63  0.15  rst   outp  VSS
+                 LP1    pfet  1.68  0.15  lp    set   VDD
+                 LP2    pfet  1.68  0.15  qp    qs    lp
+                 LP3    nfet  1     0.15  qp    set   VSS
+                 LP4    nfet  1     0.15  qp    qs    VSS
+                 LS1    pfet  1.68  0.15  ls    rst   VDD
+                 LS2    pfet  1.68  0.15  qs    qp    ls
+                 LS3    nfet  1     0.15  qs    rst   VSS
+                 LS4    nfet  1     0.15  qs    qp    VSS
+                 MOP    pfet  2.8   0.15  Q     qp    VDD
+                 MON    nfet  1.4   0.15  Q     qp    VSS
 }
 
 # ------------------------------------------------------------------
@@ -40,15 +40,17 @@ set devices {
 # ------------------------------------------------------------------
 
 # The arbiter is drawn as two mirror halves about a vertical axis: the
-# start tap half (INS, xs, outs, set, qp) on the left and the stop tap half
-# on the right. From the bottom up, a half holds one finger of the tail,
-# the input and cross-coupled NMOS in one diffusion, the cross-coupled
-# PMOS on the same gate line, and the precharge devices. The inverters and
-# the NOR halves of the set-reset latch sit beside the core, and the
-# output buffer on the right. Each decision node runs straight up one
-# metal1 column, and the two cross-coupling straps are local interconnect
-# of equal length, one above the other in the gap between the NMOS and the
-# PMOS; the gap cannot hold both at one height.
+# start tap half (INS, xs, outs, set, qp) on the left and the stop tap
+# half on the right. From the bottom up, a half holds one finger of the
+# tail, the input and cross-coupled NMOS in one diffusion, the
+# cross-coupled PMOS on the same gate line, and the precharge devices. The
+# inverters and the NOR halves of the set-reset latch sit beside the
+# core, and the output buffer on the right. The NMOS beside the core
+# hang from the top of the core diffusion and the PMOS stand on the
+# pull-up row, each at its own width. Each decision node runs straight
+# up one metal1 column, and the two cross-coupling straps are local
+# interconnect of equal length, one above the other in the gap between
+# the NMOS and the PMOS; the gap cannot hold both at one height.
 #
 # The stop tap comes down the axis on metal3 and the start tap runs along
 # the row on metal4 below the core, so that both cross the halves alike.
@@ -149,21 +151,38 @@ proc mirror {layer side u1 y1 u2 y2} {
     rect $layer [at $side $u1] $y1 [at $side $u2] $y2
 }
 
-proc width {name} {
+proc field {name column} {
     global devices
-    return [lindex $devices [expr {[lsearch -exact $devices $name] + 2}]]
+    return [lindex $devices [expr {[lsearch -exact $devices $name] + $column}]]
 }
 
-# Diffusion between two contact columns, with the contacts' end overlap
-proc diffusion {type side u1 u2 y w} {
-    mirror [expr {$type eq "nfet" ? "ndiff" : "pdiff"}] $side [expr {$u1 - 0.145}] $y [expr {$u2 + 0.145}] [expr {$y + $w}]
+proc width {name} {
+    return [field $name 2]
 }
 
-# Source or drain contact over the whole width, local interconnect on top
-proc contact {type side u y w} {
-    set layer [expr {$type eq "nfet" ? "ndiffc" : "pdiffc"}]
-    mirror $layer $side [expr {$u - 0.085}] [expr {$y + 0.06}] [expr {$u + 0.085}] [expr {$y + $w - 0.06}]
-    mirror li $side [expr {$u - 0.085}] [expr {$y - 0.02}] [expr {$u + 0.085}] [expr {$y + $w + 0.02}]
+# One device of the table, gate at u and diffusion from y up, placed as a
+# cell from the kit's generator (one cell for each type and size). Its
+# contacts sit 0.25 um either side of the gate rather than the generator's
+# 0.22, on the cell's 0.5 um contact pitch, so that devices in series or in
+# parallel share a contact column and one diffusion.
+proc device {name side u y {w {}}} {
+    global drawing
+    set type [field $name 1]
+    set l [field $name 3]
+    if {$w eq ""} {set w [field $name 2]}
+    set cell [string map {. p} [format "tdc_%s_%.2f_%.2f" $type $w $l]]
+    if {[cellname list exists $cell] eq "0"} {
+        load $cell -silent
+        set parameters [sky130::sky130_fd_pr__${type}_01v8_defaults]
+        foreach {key value} [list w $w l $l guard 0 topc 0 botc 0 viasrc 0 viadrn 0 \
+                                 viagate 0 full_metal 0 gate_to_diffcont 0.175] {
+            dict set parameters $key $value
+        }
+        sky130::sky130_fd_pr__${type}_01v8_draw $parameters
+        load $drawing -silent
+    }
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [format %.3fum [at $side $u]] [format %.3fum [expr {$y + $w / 2.0}]]
 }
 
 proc gate {side u y1 y2} {
@@ -218,7 +237,9 @@ proc arbiter {} {
     global arm_low tail_bottom tap_level core_bottom cross_low cross_high pull_bottom
     global supply_jog charge_bottom arm_high cell_top rail_height
     global tap_contact latch_pickup arm_column arm_via cell_left first_output cell_right wire_pitch
-    load tdc_arbiter -silent
+    global drawing
+    set drawing tdc_arbiter
+    load $drawing -silent
     set axis $cell_left
     set ground [expr {$rail_height - 0.28}]
     set supply [expr {$cell_top - $rail_height + 0.18}]
@@ -227,21 +248,21 @@ proc arbiter {} {
     set core_w      [width MIS]
     set pull_w      [width MPS]
     set charge_w    [width MRS]
-    set low_w       [width MIS2]
-    set high_w      [width MIS1]
     set tail_top    [expr {$tail_bottom + $tail_w}]
     set core_top    [expr {$core_bottom + $core_w}]
     set pull_top    [expr {$pull_bottom + $pull_w}]
-    set low_bottom  [expr {$core_top - $low_w}]
-    set high_top    [expr {$pull_bottom + $high_w}]
+
+    # NMOS beside the core hang from its top, PMOS stand on the pull-up row
+    foreach {group low high} {inverter MIS2 MIS1 latch LP3 LP1 buffer MON MOP} {
+        set low_bottom($group) [expr {$core_top - [width $low]}]
+        set high_top($group)   [expr {$pull_bottom + [width $high]}]
+    }
     set low_mcon    [expr {$core_top - 0.21}]
     set high_mcon   [expr {$pull_bottom + 0.25}]
     set charge_mcon [expr {$charge_bottom + $charge_w / 2}]
 
     # tail, one finger a side, ARM contacted under it on the axis
-    diffusion nfet -1 0 0.50 $tail_bottom $tail_w
-    diffusion nfet 1 0 0.50 $tail_bottom $tail_w
-    contact nfet 1 0 $tail_bottom $tail_w
+    foreach side {-1 1} {device MT $side 0.25 $tail_bottom $tail_w}
     rect poly [at -1 0.325] [expr {$arm_low - 0.165}] [at 1 0.325] [expr {$arm_low + 0.165}]
     poly_contact 1 0 $arm_low h
     pad mcon $axis $arm_low 0.17 0.17
@@ -251,20 +272,19 @@ proc arbiter {} {
     via2 [at -1 $arm_column] $arm_via
     rect li [at -1 0.085] [expr {$tail_top - 0.1}] [at 1 0.085] [expr {$core_bottom + 0.1}]
 
-    diffusion pfet -1 0 0.50 $charge_bottom $charge_w
-    diffusion pfet 1 0 0.50 $charge_bottom $charge_w
+    device MXS -1 0.25 $charge_bottom
+    device MXP 1 0.25 $charge_bottom
 
     foreach side {-1 1} {
 
         # tail finger
         gate $side 0.25 [expr {$arm_low - 0.075}] [expr {$tail_top + 0.13}]
-        contact nfet $side 0.50 $tail_bottom $tail_w
         to_rail $side 0.50 $ground $tail_bottom
 
         # input and cross-coupled NMOS in one diffusion
-        diffusion nfet $side 0 1.00 $core_bottom $core_w
-        contact nfet $side 0 $core_bottom $core_w
-        foreach u {0.50 1.00} {contact nfet $side $u $core_bottom $core_w}
+        set half [expr {$side < 0 ? "S" : "P"}]
+        device MI$half $side 0.25 $core_bottom
+        device MN$half $side 0.75 $core_bottom
         gate $side 0.25 [expr {$tap_level - 0.075}] [expr {$core_top + 0.13}]
         gate $side 0.75 [expr {$core_bottom - 0.13}] [expr {$pull_top + 0.13}]
 
@@ -284,12 +304,10 @@ proc arbiter {} {
         }
 
         # cross-coupled PMOS on the same gate line
-        diffusion pfet $side 0.50 1.00 $pull_bottom $pull_w
-        foreach u {0.50 1.00} {contact pfet $side $u $pull_bottom $pull_w}
+        device MP$half $side 0.75 $pull_bottom
 
         # precharge devices, x node pair about the axis and out node outside
-        diffusion pfet $side 1.10 1.60 $charge_bottom $charge_w
-        foreach u {0.50 1.10 1.60} {contact pfet $side $u $charge_bottom $charge_w}
+        device MR$half $side 1.35 $charge_bottom
         foreach u {0.25 1.35} {gate $side $u [expr {$charge_bottom - 0.13}] [expr {$arm_high + 0.075}]}
         poly_contact $side 0.75 $arm_high h
         pad mcon [at $side 0.75] $arm_high 0.17 0.17
@@ -297,7 +315,7 @@ proc arbiter {} {
         # supply of the PMOS, up through the axis and the outer precharge contact
         to_rail $side 0.50 [expr {$pull_top - 0.1}] [expr {$supply_jog + 0.085}]
         mirror li $side 0 [expr {$supply_jog - 0.085}] 0.585 [expr {$supply_jog + 0.085}]
-        to_rail $side 1.60 [expr {$pull_bottom + $high_w - 0.1}] $supply
+        to_rail $side 1.60 [expr {$high_top(inverter) - 0.1}] $supply
 
         # x node column
         metal_contact $side 0.50 $low_mcon
@@ -313,26 +331,21 @@ proc arbiter {} {
         mirror m1 $side 0.985 [expr {$supply_jog - 0.13}] 1.215 [expr {$charge_mcon + 0.145}]
 
         # inverter
-        diffusion nfet $side 1.60 2.10 $low_bottom $low_w
-        diffusion pfet $side 1.60 2.10 $pull_bottom $high_w
-        foreach u {1.60 2.10} {
-            contact nfet $side $u $low_bottom $low_w
-            contact pfet $side $u $pull_bottom $high_w
-        }
-        gate $side 1.85 [expr {$low_bottom - 0.13}] [expr {$high_top + 0.13}]
-        to_rail $side 1.60 $ground $low_bottom
+        device MI${half}2 $side 1.85 $low_bottom(inverter)
+        device MI${half}1 $side 1.85 $pull_bottom
+        gate $side 1.85 [expr {$low_bottom(inverter) - 0.13}] [expr {$high_top(inverter) + 0.13}]
+        to_rail $side 1.60 $ground $low_bottom(inverter)
         metal_contact $side 2.10 $low_mcon
         metal_contact $side 2.10 $high_mcon
         mirror m1 $side 1.985 [expr {$low_mcon - 0.13}] 2.215 [expr {$high_mcon + 0.13}]
 
         # latch half
-        diffusion nfet $side 2.70 3.70 $low_bottom $low_w
-        diffusion pfet $side 2.70 3.70 $pull_bottom $high_w
-        foreach u {2.70 3.20 3.70} {contact nfet $side $u $low_bottom $low_w}
-        foreach u {2.70 3.70} {contact pfet $side $u $pull_bottom $high_w}
-        foreach u {2.95 3.45} {gate $side $u [expr {$low_bottom - 0.13}] [expr {$high_top + 0.13}]}
-        foreach u {2.70 3.70} {to_rail $side $u $ground $low_bottom}
-        to_rail $side 2.70 [expr {$high_top - 0.1}] $supply
+        set latch [expr {$side < 0 ? "LP" : "LS"}]
+        foreach {number u} {1 2.95 2 3.45} {device $latch$number $side $u $pull_bottom}
+        foreach {number u} {3 2.95 4 3.45} {device $latch$number $side $u $low_bottom(latch)}
+        foreach u {2.95 3.45} {gate $side $u [expr {$low_bottom(latch) - 0.13}] [expr {$high_top(latch) + 0.13}]}
+        foreach u {2.70 3.70} {to_rail $side $u $ground $low_bottom(latch)}
+        to_rail $side 2.70 [expr {$high_top(latch) - 0.1}] $supply
         metal_contact $side 3.20 $low_mcon
         metal_contact $side 3.70 $high_mcon
         mirror m1 $side 3.085 [expr {$low_mcon - 0.13}] 3.315 [expr {$cross_low + 0.13}]
@@ -369,20 +382,15 @@ proc arbiter {} {
     via2 [at -1 $arm_column] $arm_high
 
     # centre precharge supply
-    contact pfet 1 0 $charge_bottom $charge_w
     rect li [at -1 0.085] [expr {$supply_jog - 0.085}] [at 1 0.085] $supply
 
     # output buffer
-    diffusion nfet 1 4.35 4.85 $low_bottom $low_w
-    diffusion pfet 1 4.35 4.85 $pull_bottom $high_w
-    foreach u {4.35 4.85} {
-        contact nfet 1 $u $low_bottom $low_w
-        contact pfet 1 $u $pull_bottom $high_w
-    }
-    gate 1 4.60 [expr {$low_bottom - 0.13}] [expr {$high_top + 0.13}]
+    device MON 1 4.60 $low_bottom(buffer)
+    device MOP 1 4.60 $pull_bottom
+    gate 1 4.60 [expr {$low_bottom(buffer) - 0.13}] [expr {$high_top(buffer) + 0.13}]
     mirror poly 1 $latch_pickup [expr {$cross_high - 0.075}] 4.60 [expr {$cross_high + 0.075}]
-    to_rail 1 4.35 $ground $low_bottom
-    to_rail 1 4.35 [expr {$high_top - 0.1}] $supply
+    to_rail 1 4.35 $ground $low_bottom(buffer)
+    to_rail 1 4.35 [expr {$high_top(buffer) - 0.1}] $supply
     metal_contact 1 4.85 $low_mcon
     metal_contact 1 4.85 $high_mcon
     mirror m1 1 4.735 [expr {$low_mcon - 0.13}] 4.965 [expr {$high_mcon + 0.13}]
@@ -399,7 +407,7 @@ proc arbiter {} {
     # Keep these on metal4 straight across the core: routed round over the
     # rails, each latch node carried another fF and the held output slowed.
     set qs_level [expr {$core_top - 0.25}]
-    set qp_level [expr {$high_top - 0.24}]
+    set qp_level [expr {$high_top(latch) - 0.24}]
     mirror m1 -1 3.585 $high_mcon 3.815 [expr {$qp_level + 0.16}]
     via1 [at -1 3.70] $qp_level v v
     mirror m2 1 [expr {$latch_pickup - 0.1}] $cross_high [expr {$latch_pickup + 0.1}] $qp_level
@@ -434,15 +442,17 @@ proc arbiter {} {
 
 proc dummy {} {
     global axis core_bottom pull_bottom cell_top rail_height dummy_width
-    load tdc_dummy -silent
+    global drawing
+    set drawing tdc_dummy
+    load $drawing -silent
     set axis 0
     set ground [expr {$rail_height - 0.28}]
     set supply [expr {$cell_top - $rail_height + 0.18}]
-    foreach {type y w bar} [list nfet $core_bottom [width MIS] [expr {$core_bottom - 0.40}] \
-                                 pfet $pull_bottom [width MPS] [expr {$pull_bottom + [width MPS] + 0.35}]] {
-        diffusion $type 1 0.50 1.50 $y $w
+    foreach {name y w bar} [list MIS $core_bottom [width MIS] [expr {$core_bottom - 0.40}] \
+                                 MPS $pull_bottom [width MPS] [expr {$pull_bottom + [width MPS] + 0.35}]] {
+        set type [field $name 1]
+        foreach u {0.75 1.25} {device $name 1 $u $y}
         foreach u {0.50 1.00 1.50} {
-            contact $type 1 $u $y $w
             if {$type eq "nfet"} {to_rail 1 $u $ground $y} else {to_rail 1 $u [expr {$y + $w}] $supply}
         }
         if {$type eq "nfet"} {
@@ -469,10 +479,9 @@ proc label_on {layer x y text} {
 }
 
 proc grid {arbiter_width dummy_width} {
-    global rows columns level region row_gap rail_height strap_width stop_width current
+    global rows columns level region row_gap rail_height strap_width stop_width
     lassign [bbox tdc_arbiter] x1 bottom(tdc_arbiter) x2 row_top
     lassign [bbox tdc_dummy] x1 bottom(tdc_dummy)
-    set current tdc_grid
     load tdc_grid -silent
     set pitch [expr {$row_top - $bottom(tdc_arbiter) + $row_gap}]
     set right [expr {2 * $dummy_width + $columns * $arbiter_width}]
