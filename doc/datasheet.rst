@@ -61,8 +61,9 @@ block is a hand-written ngspice subcircuit under ``spice/``.
    * - tdc_grid
      - 24 StrongARM-type arbiters (tdc_arbiter), each followed by an
        inverter on each decision node and a NOR set-reset latch that holds
-       Q through the precharge. Drawn in Magic (layout/tdc_grid.tcl) and
-       checked by DRC and LVS in its own configuration.
+       Q through the precharge, and an output buffer for the column line.
+       Drawn in Magic (layout/tdc_grid.tcl) and checked by DRC and LVS in
+       its own configuration.
    * - tdc_front
      - Bias, both lines and the ARM buffer with the estimated wires from
        them to the grid's edge.
@@ -71,22 +72,21 @@ block is a hand-written ngspice subcircuit under ``spice/``.
    * - tdc_ctrl
      - Bubble-correcting encoder and conversion registers (SystemVerilog).
 
-The arbiter grid is drawn in Magic, with every device painted as
-shapes by the script rather than placed from the kit's device
-generators (see the pending list), as a 6 by 4 array of one arbiter cell in one
-orientation with a dummy cell at each end of every row. Each start tap
-runs along its row on metal4, each stop tap down its column on metal3,
-ARM reaches every tail from a spine over the top row, and the Q outputs
-leave on the bottom edge. The grid measures 66.8 by 74.2 um (4957 um^2
-from LVS), and is shown in the following figure, drawn by
-``doc/plot_layout.py`` from the GDS that ``make layout`` builds.
+The arbiter grid is drawn by a Magic script from the kit's device
+generators, as a 6 by 4 array of one arbiter cell in one orientation
+with a dummy cell at each end of every row. Each start tap runs along
+its row on metal4, each stop tap down its column on metal3, ARM reaches
+every tail from a spine over the top row, and the Q outputs leave on the
+bottom edge. The grid measures 66.8 by 74.2 um (4957 um^2 from LVS), and
+is shown in the following figure, drawn by ``doc/plot_layout.py`` from
+the GDS that ``make layout`` builds.
 
 .. figure:: tdc_grid_layout.png
    :width: 70%
 
    The drawn arbiter grid (layout, drawn by doc/plot_layout.py from the
    GDS that make layout builds from layout/tdc_grid.tcl of commit
-   10fc81e).
+   fe5f2a5).
 
 3 Pins
 ======
@@ -233,7 +233,7 @@ on the starved third of each stage only, so the step at typical moves
 from 21.4 ps at code 0 to 19.6 ps at code 15, about 0.12 ps a code (trim
 bench at tt, step taken as (T15 - T1)/14 from the tap delays). The held
 code is 10, whose step lies nearest 20 ps. All figures are from
-the sign-off run that .ci/run made on a clean clone of commit 10fc81e,
+the sign-off run that .ci/run made on a clean clone of commit fe5f2a5,
 with the bias and lines as schematics and the grid extracted.
 
 4.5 Matching
@@ -241,7 +241,7 @@ with the bias and lines as schematics and the grid extracted.
 
 The spread over fixed-seed mismatch samples is given in the following
 table, from the sign-off run that .ci/run made on a clean clone of
-commit 10fc81e, with the arbiter grid extracted. The lines bench runs 20
+commit fe5f2a5, with the arbiter grid extracted. The lines bench runs 20
 samples at each corner, and the codes bench 20 samples at ss_cold with
 the trim held. The threshold sigma and the DNL sigma come from each
 codes sample's predicted thresholds, normalised to that sample's own end
@@ -256,24 +256,24 @@ points.
      - ss_cold
      - ff_hot
    * - Step t1 - t2 (lines), least to greatest (ps)
-     - 18.95 to 20.55
-     - 25.28 to 27.78
-     - 15.67 to 16.98
+     - 18.91 to 20.61
+     - 25.24 to 27.75
+     - 15.66 to 16.97
    * - t1/t2 sigma (percent)
-     - 0.62
-     - 0.82
+     - 0.65
+     - 0.84
      - 0.52
    * - Worst tap spacing, least to greatest sample (percent)
-     - 0.9 to 3.4
-     - 1.3 to 3.9
-     - 1.1 to 3.3
+     - 1.0 to 3.4
+     - 1.2 to 4.3
+     - 1.1 to 3.4
    * - Threshold sigma after end-point fit, largest (ps)
      -
-     - 2.30
+     - 2.42
      -
    * - DNL sigma of a code, largest (LSB)
      -
-     - 0.11
+     - 0.12
      -
    * - Narrowest code, least to greatest sample (LSB)
      -
@@ -313,4 +313,7 @@ their capacitance, and each decision node drives an
 inverter ahead of the set-reset latch, because a latch directly on the
 decision nodes loaded them by its held state and moved the arbiter's
 offset by about 1.3 ps with the previous decision (grid bench at tt,
-schematic, first cut of the arbiter).
+schematic, first cut of the arbiter). The latch (1.68 um stacked PMOS
+over 1.0 um NMOS) and the 2.8/1.4 um output buffer are sized for the top
+row, whose Q line runs down the whole grid, so that the last Q settles
+at least 150 ps before CLK falls at ss_cold (design note 3.5).

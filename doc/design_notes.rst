@@ -131,8 +131,10 @@ from the stage's fast node a(k+1), whose edge is sharp, through an
 inverter whose NMOS (3 um) sets the tap edge and whose PMOS serves only
 the reset. The dummy stage now carries a fast inverter and a tap input,
 so the last stage sees the same load as the others. The random spacing
-error is 0.7 to 1.4 percent at every corner and no sample's worst spacing
-exceeds 3.5 percent (lines bench, 20 samples at each corner).
+error was then 0.7 to 1.4 percent at every corner on the schematic grid.
+In the CI run of commit fe5f2a5, on the extracted grid, no sample's
+worst spacing exceeds 4.3 percent (lines bench, 20 samples at each
+corner).
 
 2.8 Ratio drift from unlike loads
 ---------------------------------
@@ -208,24 +210,21 @@ core devices (input pair, cross-coupled pairs, tail) are now twice as
 wide, which halves the weight of a given coupling mismatch.
 
 The cell is now drawn as two mirror halves about a vertical axis, 14.95
-by 11.36 um. Its devices are painted as shapes by the script, because
-the kit's generators place each device as a closed cell with its own
-contacts and pads, and the shared diffusions and short straps below
-could not be made from them. The specification asks for the generators,
-so this stands open in the pending list. Each half holds its input and cross-coupled NMOS in one
-diffusion under the cross-coupled PMOS on the same gate line, each
-decision node runs up one metal1 column, the cross-coupling straps are
-local interconnect of equal length, the stop tap comes down the axis on
-metal3 and the start tap runs along the row on metal4, and the latch
-outputs cross the core on metal4. The decision nodes carry 2.4 fF each,
-equal within 0.02 fF, and qp and qs 2.5 and 2.4 fF. A 2 ps decision
-takes 494, 868 and 351 ps at tt, ss_cold and ff_hot on the extracted
-grid, every arbiter decides right at +-2 ps, and the offset is under
-0.4 ps (grid configuration). Layout traps met on the way: a poly notch of
-0.01 um beside a contact pad on a narrower bar (poly.2), poly contacts
-0.235 um from P diffusion (licon.9 with psdm.5a), metal1 pads of contacts
-on 0.26 um bars too near the rails (met1.2), and a metal3 via pad near the
-grid's ARM column that only the grid-level check sees (met3.2).
+by 11.36 um. Each half holds its input and cross-coupled NMOS in one
+diffusion under the cross-coupled PMOS on the same gate line. Each
+decision node runs up one metal1 column, and the cross-coupling straps
+are local interconnect of equal length. The stop tap comes down the axis
+on metal3, the start tap runs along the row on metal4, and the latch
+outputs cross the core on metal4. The decision nodes carry 2.4 fF of
+wire each, equal within 0.02 fF. With the first latch and output buffer
+a 2 ps decision took 494, 868 and 351 ps at tt, ss_cold and ff_hot on
+the extracted grid (commit 10fc81e), every arbiter decided right at +-2
+ps, and the offset was under 0.4 ps (grid configuration). Layout traps
+met on the way: a poly notch of 0.01 um beside a contact pad on a
+narrower bar (poly.2), poly contacts 0.235 um from P diffusion (licon.9
+with psdm.5a), metal1 pads of contacts on 0.26 um bars too near the rails
+(met1.2), and a metal3 via pad near the grid's ARM column that only the
+grid-level check sees (met3.2).
 
 3.4 ARM buffer for the drawn grid
 ---------------------------------
@@ -240,16 +239,52 @@ grid (grid bench).
 -----------------------------------------
 
 On the extracted grid at ss_cold, with START late in its window and the
-interval 0.1 LSB from a threshold, the last Q settles 18 ps after CLK
-falls at its 2.4 ns minimum high time (transfer, every code still right,
-because ARM falls about 0.17 ns after CLK). The schematic grid gave 215
-ps. The slowest decision is in the top row, whose Q line is the longest
-(about 10 fF of wire plus the 5 fF encoder input) and is driven by the
-0.42 um output NMOS. A 2/1 um output buffer is the next step. It was
-tried in the schematic and the script's size table, but the cell draws
-the buffer at the latch rows' widths, so LVS failed and the change was
-reverted; the cell has to be widened for it. The own row decision_margin
-(150 ps) stays open until then.
+interval 0.1 LSB from a threshold, the last Q settled 18 ps after CLK
+fell at its 2.4 ns minimum high time (transfer, commit 10fc81e). Every
+code was still right, because ARM falls about 0.17 ns after CLK. The
+schematic grid had given 215 ps. In these conversions the later edge is
+a start tap of row 4 or 5, up to 0.82 ns after START. A one-off probe
+deck at ss_cold (outside CI) timed one decision 9 ps from threshold in
+row 4. The decision node fell 61 ps after the later tap, the inverter
+output rose 82 ps later and qp fell 91 ps after that, but Q took another
+387 ps to reach 90 percent. The 0.84/0.42 um output buffer drives about
+10 fF of column line and the 5 fF encoder input, and qp itself fell
+slowly through the 0.42 um latch NMOS.
+
+The latch is now 1.68 um (stacked PMOS) over 1.0 um (NMOS), the decision
+inverters 1.26/0.63 um and the output buffer 2.8/1.4 um, the tallest
+PMOS that the cell's pull-up row holds. The same probe settles Q 242 ps
+earlier. A first step with a 2.5/1.25 um buffer, a 1.68/0.84 um latch
+and the old inverters gave 150.8 ps at ss_cold (transfer), and the
+wider inverters and latch NMOS added about 40 ps. The cell's outline is
+unchanged, because each device of the table is placed at its own width
+(design note 3.6). The extracted wire on qp and qs is now 3.0 and 2.6
+fF, and the top row's Q lines carry 10.4 to 10.9 fF. The margin is
+given in the README, and the power at tt rose by 0.09 mW.
+
+3.6 Devices from the kit's generators
+-------------------------------------
+
+The compact cell of design note 3.3 first painted its devices as shapes,
+because the generators were taken to give each device as a closed cell
+that could not share a diffusion. Each device is now a cell drawn by the
+kit's generator (sky130::sky130_fd_pr__nfet_01v8_draw and its PMOS twin),
+one cell for each type and size, without guard ring, vias or poly
+contacts, and placed by its gate centre. The generator sets the contacts
+0.22 um from the gate centre. Its gate_to_diffcont parameter moves them
+to 0.25 um, the cell's contact pitch, so that devices in series or in
+parallel overlap on one contact column and share one diffusion. An XOR
+of the two grids' GDS in KLayout, before the resizing of design note
+3.5, differed only by a contact on the inner node of each stacked PMOS
+pair, which the generator always draws.
+
+Three faults were met on the way. The generator draws at the origin of
+the cell being edited and ignores the box, so the first script stacked
+every device at the arbiter's origin. A cell name holding a dot was
+taken by Tcl's load command as a shared library. After getcell, the
+command cellname list self named the placed device's cell, so later
+shapes went into a device cell. The script now names cells without dots
+and keeps the cell being drawn in a variable of its own.
 
 4 Benches
 =========
@@ -357,9 +392,13 @@ crossings of the specification's supply and temperature ranges and with
 the passives crossed against the transistors, with the trim held at code
 10. The lines and bias ran on their schematics and the grid bench on the
 extracted grid, each with ``signoff sim`` (the two passive crossings
-through a configuration with those corners, kept out of the project) on
-the circuits of commit 10fc81e. The figures are given in the following
-table, against the three locked corners.
+through a configuration with those corners, kept out of the project).
+The lines and bias rows come from the circuits of commit 10fc81e and
+were not run again after the latch and output buffer of the arbiter
+were widened (design note 3.5), which left its input devices and the
+lines as they were. The grid rows come from the grid of commit fe5f2a5,
+at the locked corners from its CI run. The figures are given in the
+following table, against the three locked corners.
 
 .. list-table::
    :header-rows: 1
@@ -456,15 +495,15 @@ table, against the three locked corners.
      - 2.31
      - 2.92
    * - Grid decision, 2 ps apart (ps)
-     - 494
-     - 868
-     - 351
-     - 522
-     - 813
-     - 481
-     - 332
-     - 832
-     - 373
+     - 381
+     - 666
+     - 284
+     - 372
+     - 597
+     - 402
+     - 266
+     - 654
+     - 291
    * - Both decisions held
      - 1
      - 1

@@ -14,8 +14,8 @@ specification and the plan. They worked concrete cases through it at the
 worst corner with real loads, recomputed its budgets and reported only
 faults that they could show with a failing case. A second reading of the
 plan added the cases SR-1 to SR-3, and a review of the first circuit
-the cases R1-1 to R1-6. The CI run named in the table is the sign-off
-run that .ci/run made on a clean clone of commit 10fc81e, with the
+the cases R1-1 to R1-7. The CI run named in the table is the sign-off
+run that .ci/run made on a clean clone of commit fe5f2a5, with the
 arbiter grid extracted. Every case that held is listed below
 with its fix and the test or run that covers it. A cover marked pending
 belongs to a part that is not built yet and stands in ``signoff/pending``.
@@ -79,9 +79,9 @@ The findings of both reviews are given in the following table.
      - Three corners, short conversions bracketed from the prediction
        and stopped at the decision, dummy cells with tied devices only,
        faults on short benches, and measured bench times.
-     - The bench table in the README, from a whole sign-off run on 8
-       cores: transfer 9 to 10 minutes a corner, 14 minutes for every
-       bench.
+     - The bench table in the README, from the CI run on 8 cores:
+       transfer 10.7 to 11.8 minutes a corner, 17 minutes for every
+       bench of signoff/drivane.toml.
    * - DR-6
      - With one common arbiter offset the model never held a bubble, so
        a priority decoder passed the logic bench.
@@ -121,7 +121,7 @@ The findings of both reviews are given in the following table.
        it, with START alternating between 0.3 and 1.0 ns. The last Q
        settling before CLK falls is printed as a margin.
      - transfer ``code_errors`` and ``valid_ns`` at every corner, and the
-       own row ``decision_margin`` (60 ps at ss_cold).
+       own row ``decision_margin`` (190 ps at ss_cold in the CI run).
    * - SR-3
      - A period without START repeated the held code with valid high.
      - serious
@@ -146,7 +146,8 @@ The findings of both reviews are given in the following table.
        percent and a worst tap spacing of 6 to 46 percent.
      - serious
      - As R1-1. The random spacing error is 0.7 to 1.4 percent of a
-       stage and no sample exceeds 3.5 percent (design note 2.7).
+       stage on the schematic grid, and no sample's worst spacing
+       exceeds 4.3 percent in the CI run (design note 2.7).
      - lines ``line_ratio_spread`` and ``line_spacing_yield``, 20 samples
        at every corner (CI run).
    * - R1-3
@@ -155,10 +156,11 @@ The findings of both reviews are given in the following table.
      - serious
      - One stage for both lines, the start stage with scaled copies of
        its nodes' gate and drain loads, so t1/t2 holds within 0.6
-       percent (design note 2.8). The step is 26.7 ps at ss_cold and
-       27.7 ps at ss, 1.62 V, 85 C, which is inside 28 ps but not the
-       1.5 ps that the goal asks (design note 2.9). The own row
-       step_margin is open with three recorded attempts.
+       percent (design note 2.8). The step is 26.80 ps at ss_cold
+       (transfer) and 27.45 ps at ss, 1.62 V, 85 C (lines), which is
+       inside 28 ps but not the 1.5 ps that the goal asks (design note
+       2.9). The own row step_margin is open with three recorded
+       attempts.
      - lines ``line_ratio``, ``line_ratio_temperature``,
        ``line_step_supply`` and ``line_step_temperature``, and transfer
        ``step`` (CI run).
@@ -167,11 +169,10 @@ The findings of both reviews are given in the following table.
        the grid's wiring would slow it.
      - moderate
      - Taps one inverter shorter, a compact symmetric arbiter cell with
-       2.4 fF on each decision node, and the ARM buffer sized for the
-       drawn grid. On the extracted grid the margin is 386 ps at tt and
-       586 ps at ff_hot, but -18 ps at ss_cold, where the top row's long
-       Q line needs a wider output buffer (design note 3.5). The own row
-       asks 150 ps and is open.
+       2.4 fF on each decision node, the ARM buffer sized for the drawn
+       grid, and a faster latch with a 2.8/1.4 um output buffer for the
+       top row's long Q line (design note 3.5). On the extracted grid the
+       margin is 515, 190 and 677 ps at tt, ss_cold and ff_hot.
      - transfer ``decision_margin`` on the extracted grid (CI run).
    * - R1-5
      - Probes through tdc_core into the grid name no node once the grid
@@ -188,3 +189,17 @@ The findings of both reviews are given in the following table.
      - None needed. One threshold agrees within 0.06 ps with a 1 ps step
        and reltol = 1e-4 (design note 4.8).
      - A one-off run at tt, outside CI.
+   * - R1-7
+     - At ss, 1.98 V, -20 C the lines' t1/t2 drifted +1.92 percent,
+       outside the 1.5 percent budget, and the crossings of the resistors
+       and capacitors against the transistors were not run.
+     - moderate
+     - As R1-3. The lines, bias and grid benches were run once at the
+       four supply and temperature crossings and the two passive
+       crossings (design note 5). Every crossing holds the step, t1/t2
+       (-0.67 percent at ss, 1.98 V, -20 C), the tap spacing and the
+       grid's decision. The replica current at ss, 1.98 V, -20 C (735
+       uA) lies above the own window of the bias_current row and is
+       listed in the pending list.
+     - lines ``line_step_supply`` and ``line_step_temperature`` at every
+       corner (CI run), and the one-off crossing runs outside CI.

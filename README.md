@@ -41,41 +41,41 @@ from its layout (capacitance only), the bias, lines and ARM buffer as
 schematics with junction areas and estimated wire loads, and the control
 logic in Verilator through d_cosim. No figure comes from the model. All
 figures are from the `signoff run` that `.ci/run` made on a clean clone
-of commit 10fc81e, at each corner in the following table.
+of commit fe5f2a5, at each corner in the following table.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Wrong codes in 18 conversions at 200 MS/s | 0 | 0 | 0 | 0 | transfer |
-| Step (ps) | 13 to 28, and 19 to 21 at tt | 19.90 | 26.81 | 16.20 | transfer |
-| DNL, least and greatest (LSB) | +-0.5 at tt | -0.10, +0.11 | -0.05, +0.09 | -0.10, +0.11 | transfer |
-| INL, least and greatest (LSB) | +-1 at tt | -0.03, +0.11 | -0.02, +0.09 | -0.03, +0.13 | transfer |
+| Step (ps) | 13 to 28, and 19 to 21 at tt | 19.90 | 26.80 | 16.21 | transfer |
+| DNL, least and greatest (LSB) | +-0.5 at tt | -0.10, +0.12 | -0.05, +0.08 | -0.12, +0.13 | transfer |
+| INL, least and greatest (LSB) | +-1 at tt | -0.03, +0.12 | -0.03, +0.09 | -0.03, +0.14 | transfer |
 | Common threshold offset (LSB) | | -0.15 | -0.13 | -0.14 | transfer |
-| Code valid after STOP (ns) | 3.5 | 2.40 | 2.81 | 2.20 | transfer |
+| Code valid after STOP (ns) | 3.5 | 2.24 | 2.55 | 2.09 | transfer |
 | Reset margin before the next START (ps) | 0 or more | 529 | 143 | 698 | transfer |
-| Last decision before CLK falls (ps) | 150 or more (own) | 386 | **-18** | 586 | transfer |
-| Analog power at 200 MS/s (mW) | 3 at tt | 2.15 | 1.63 | 2.86 | transfer |
+| Last decision before CLK falls (ps) | 150 or more (own) | 515 | 190 | 677 | transfer |
+| Analog power at 200 MS/s (mW) | 3 at tt | 2.24 | 1.70 | 2.99 | transfer |
 | Mismatch samples with no missing code | 19 of 20 | | 20 of 20 | | codes |
 | Narrowest code over 20 samples (LSB) | 0.3 in 19 of 20 (own) | | 0.75 to 0.94 | | codes |
-| t1/t2 error (%) | +-1.5 (own) | -0.32 | -0.61 | -0.22 | lines |
-| t1/t2 sigma, 20 samples (%) | 1 (own) | 0.62 | 0.82 | 0.52 | lines |
-| Worst tap spacing, least to greatest sample (%) | 5 in 19 of 20 (own) | 0.9 to 3.4 | 1.3 to 3.9 | 1.1 to 3.3 | lines |
-| Arbiter decision, 2 ps apart (ps) | 1000 (own) | 494 | 868 | 351 | grid |
+| t1/t2 error (%) | +-1.5 (own) | -0.32 | -0.58 | -0.19 | lines |
+| t1/t2 sigma, 20 samples (%) | 1 (own) | 0.65 | 0.84 | 0.52 | lines |
+| Worst tap spacing, least to greatest sample (%) | 5 in 19 of 20 (own) | 1.0 to 3.4 | 1.2 to 4.3 | 1.1 to 3.4 | lines |
+| Arbiter decision, 2 ps apart (ps) | 1000 (own) | 381 | 666 | 284 | grid |
 
-The last decision at ss_cold settles 18 ps after CLK falls, so the own
-row decision_margin is open (design note 3.5). Every code is still right
-there, because ARM falls about 0.17 ns after CLK. The step at ss_cold lies
-1.19 ps inside its limit and at ss, 1.62 V, 85 C the lines give 27.45 ps,
-so the own row step_margin (1.5 ps inside) is open as well (design note
-2.9). At tt the lines' ratio error is -0.44 percent at -20 C and -0.28
+The last Q settles at least 190 ps before CLK falls, at ss_cold with
+START late in its window (design note 3.5). The step at ss_cold lies
+1.20 ps inside its limit and at ss, 1.62 V, 85 C the lines give 27.45
+ps, so the own row step_margin (1.5 ps inside) is open (design note
+2.9). At tt the lines' ratio error is -0.42 percent at -20 C and -0.29
 percent at 85 C. Under the 20 ss_cold samples of the codes bench the
 predicted thresholds, each normalised to its own end points, have a
-sigma of at most 2.30 ps and the DNL a sigma of at most 0.11 LSB a code.
+sigma of at most 2.42 ps and the DNL a sigma of at most 0.12 LSB a code.
 The threshold search and the back-to-back conversions use a 5 ps time
 step, and the thresholds are bisected to 1 ps.
 
 The drawn grid (signoff/tdc_grid.toml) has no DRC error in the kit's
 KLayout deck or in Magic, matches its schematic in LVS (600 devices, 37
-ports) and measures 66.8 by 74.2 um.
+ports) and measures 66.8 by 74.2 um. Its devices come from the kit's
+Magic device generators.
 
 The held trim code is 10 (TRIM3..TRIM0 = 1010). The trim bench finds it
 at tt as the code whose step lies nearest 20 ps (19.96 ps in the trim
@@ -120,24 +120,24 @@ decks take the control logic through Verilator (see the design notes).
 
 The benches and their time per run are given in the following table.
 Each time is a run's wall time in the `signoff run` that `.ci/run` made
-on a clean clone of commit 10fc81e, which ran the benches on 8
+on a clean clone of commit fe5f2a5, which ran the benches on 8
 cores with up to eight runs at once and one ngspice thread a run, so it
 stands for the run's CPU time.
 
 | Bench | Kind | What it runs | Time a run (s) |
 |---|---|---|---|
-| transfer | deck, post | Prediction conversion, threshold search (32 conversions), 18 conversions back to back | tt 705, ss_cold 751, ff_hot 665 |
-| codes | deck, post | Prediction, one conversion a code centre, bisection for a code not seen | ss_cold 169 to 224 a sample, 189 on average (20 samples) |
-| lines | deck | Both lines launched together into the armed grid | 14 to 21 (75 runs: corners, both supply and temperature ends, 20 samples a corner) |
+| transfer | deck, post | Prediction conversion, threshold search (32 conversions), 18 conversions back to back | tt 706, ss_cold 699, ff_hot 643 |
+| codes | deck, post | Prediction, one conversion a code centre, bisection for a code not seen | ss_cold 161 to 214 a sample, 185 on average (20 samples) |
+| lines | deck | Both lines launched together into the armed grid | 16 to 24 (75 runs: corners, both supply and temperature ends, 20 samples a corner) |
 | bias | deck | Operating point at all 16 trim codes | 1 |
-| grid | deck | ARM and the extracted grid from tap drivers, offset bisection, two periods | 98 to 100 |
-| trim | command | Bisection over the trim codes at tt | 97 |
+| grid | deck | ARM and the extracted grid from tap drivers, offset bisection, two periods | 125 to 140 |
+| trim | command | Bisection over the trim codes at tt | 132 |
 
 In that run the benches of signoff/drivane.toml took 17 minutes and its
-two planted faults 21 s. signoff/tdc_grid.toml took about 2.5 minutes:
-DRC 9 s, LVS and extraction 4 s each, the grid bench 122 s at its three
-corners, and its layout fault 5 s. The whole of `.ci/run` took 19.7
-minutes on 8 cores and 132 CPU-minutes.
+two planted faults 34 s. signoff/tdc_grid.toml took about 3 minutes:
+DRC 14 s, LVS and extraction 6 s each, the grid bench 146 s at its three
+corners, and its layout fault 6 s. The whole of `.ci/run` took 20.9
+minutes on 8 cores, and its bench runs add up to 135 CPU-minutes.
 
 ## Files
 
