@@ -257,8 +257,8 @@ PMOS that the cell's pull-up row holds. The same probe settles Q 242 ps
 earlier. A first step with a 2.5/1.25 um buffer, a 1.68/0.84 um latch
 and the old inverters gave 150.8 ps at ss_cold (transfer), and the
 wider inverters and latch NMOS added about 40 ps. The cell's outline is
-unchanged, because each device of the table is placed at its own width
-(design note 3.6). The extracted wire on qp and qs is now 3.0 and 2.6
+unchanged, because each device is placed at its own width (design note
+3.6). The extracted wire on qp and qs is now 3.0 and 2.6
 fF, and the top row's Q lines carry 10.4 to 10.9 fF. The margin is
 given in the README, and the power at tt rose by 0.09 mW.
 
@@ -285,6 +285,12 @@ taken by Tcl's load command as a shared library. After getcell, the
 command cellname list self named the placed device's cell, so later
 shapes went into a device cell. The script now names cells without dots
 and keeps the cell being drawn in a variable of its own.
+
+The first widening of the output buffer failed LVS, because the script
+kept its own table of device sizes and drew the buffer at the latch
+rows' widths. The script now reads each device's type, W and L from
+spice/tdc_arbiter.spice, the schematic that LVS compares against, and
+stops with an error when a device it draws is missing there.
 
 4 Benches
 =========

@@ -3,37 +3,24 @@
 # ------------------------------------------------------------------
 
 # ------------------------------------------------------------------
-# Devices of tdc_arbiter, as in spice/tdc_arbiter.spice
+# Devices of tdc_arbiter
 # ------------------------------------------------------------------
 
-#                name   type  W     L     drain gate  source
-set devices {
-                 MT     nfet  4     0.15  tail  ARM   VSS
-                 MIS    nfet  2     0.15  xs    INS   tail
-                 MIP    nfet  2     0.15  xp    INP   tail
-                 MNS    nfet  2     0.15  outs  outp  xs
-                 MNP    nfet  2     0.15  outp  outs  xp
-                 MPS    pfet  2     0.15  outs  outp  VDD
-                 MPP    pfet  2     0.15  outp  outs  VDD
-                 MRS    pfet  0.42  0.15  outs  ARM   VDD
-                 MRP    pfet  0.42  0.15  outp  ARM   VDD
-                 MXS    pfet  0.42  0.15  xs    ARM   VDD
-                 MXP    pfet  0.42  0.15  xp    ARM   VDD
-                 MIS1   pfet  1.26  0.15  set   outs  VDD
-                 MIS2   nfet  0.63  0.15  set   outs  VSS
-                 MIP1   pfet  1.26  0.15  rst   outp  VDD
-                 MIP2   nfet  0.63  0.15  rst   outp  VSS
-                 LP1    pfet  1.68  0.15  lp    set   VDD
-                 LP2    pfet  1.68  0.15  qp    qs    lp
-                 LP3    nfet  1     0.15  qp    set   VSS
-                 LP4    nfet  1     0.15  qp    qs    VSS
-                 LS1    pfet  1.68  0.15  ls    rst   VDD
-                 LS2    pfet  1.68  0.15  qs    qp    ls
-                 LS3    nfet  1     0.15  qs    rst   VSS
-                 LS4    nfet  1     0.15  qs    qp    VSS
-                 MOP    pfet  2.8   0.15  Q     qp    VDD
-                 MON    nfet  1.4   0.15  Q     qp    VSS
+# Type, W and L of each device come from the schematic that LVS compares
+# against, so the two cannot drift apart.
+proc read_devices {path} {
+    set file [open $path]
+    set devices {}
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^X(\S+)(?:\s+\S+){4}\s+sky130_fd_pr__([np]fet)_01v8\s+W=(\S+)\s+L=(\S+)} $line -> name type w l]} {
+            dict set devices $name [list $type $w $l]
+        }
+    }
+    close $file
+    return $devices
 }
+
+set devices [read_devices spice/tdc_arbiter.spice]
 
 # ------------------------------------------------------------------
 # Floor plan
@@ -151,37 +138,31 @@ proc mirror {layer side u1 y1 u2 y2} {
     rect $layer [at $side $u1] $y1 [at $side $u2] $y2
 }
 
-proc field {name column} {
-    global devices
-    return [lindex $devices [expr {[lsearch -exact $devices $name] + $column}]]
-}
-
 proc width {name} {
-    return [field $name 2]
+    global devices
+    return [lindex [dict get $devices $name] 1]
 }
 
-# One device of the table, gate at u and diffusion from y up, placed as a
-# cell from the kit's generator (one cell for each type and size). Its
-# contacts sit 0.25 um either side of the gate rather than the generator's
-# 0.22, on the cell's 0.5 um contact pitch, so that devices in series or in
-# parallel share a contact column and one diffusion.
+# One device of the schematic, gate at u and diffusion from y up, placed
+# as a cell from the kit's generator (one cell for each type and size).
+# Its contacts sit 0.25 um either side of the gate centre rather than the
+# generator's 0.22, on the cell's 0.5 um contact pitch, so that devices in
+# series or in parallel share a contact column and one diffusion.
 proc device {name side u y {w {}}} {
-    global drawing
-    set type [field $name 1]
-    set l [field $name 3]
-    if {$w eq ""} {set w [field $name 2]}
+    global devices drawing
+    lassign [dict get $devices $name] type drawn l
+    if {$w eq ""} {set w $drawn}
     set cell [string map {. p} [format "tdc_%s_%.2f_%.2f" $type $w $l]]
     if {[cellname list exists $cell] eq "0"} {
         load $cell -silent
         set parameters [sky130::sky130_fd_pr__${type}_01v8_defaults]
         foreach {key value} [list w $w l $l guard 0 topc 0 botc 0 viasrc 0 viadrn 0 \
-                                 viagate 0 full_metal 0 gate_to_diffcont 0.175] {
+                                 viagate 0 full_metal 0 gate_to_diffcont [expr {0.25 - $l / 2}]] {
             dict set parameters $key $value
         }
         sky130::sky130_fd_pr__${type}_01v8_draw $parameters
         load $drawing -silent
     }
-    box values 0 0 0 0
     getcell $cell child 0 0 parent [format %.3fum [at $side $u]] [format %.3fum [expr {$y + $w / 2.0}]]
 }
 
@@ -441,7 +422,7 @@ proc arbiter {} {
 # ------------------------------------------------------------------
 
 proc dummy {} {
-    global axis core_bottom pull_bottom cell_top rail_height dummy_width
+    global axis core_bottom pull_bottom cell_top rail_height dummy_width devices
     global drawing
     set drawing tdc_dummy
     load $drawing -silent
@@ -450,7 +431,7 @@ proc dummy {} {
     set supply [expr {$cell_top - $rail_height + 0.18}]
     foreach {name y w bar} [list MIS $core_bottom [width MIS] [expr {$core_bottom - 0.40}] \
                                  MPS $pull_bottom [width MPS] [expr {$pull_bottom + [width MPS] + 0.35}]] {
-        set type [field $name 1]
+        set type [lindex [dict get $devices $name] 0]
         foreach u {0.75 1.25} {device $name 1 $u $y}
         foreach u {0.50 1.00 1.50} {
             if {$type eq "nfet"} {to_rail 1 $u $ground $y} else {to_rail 1 $u [expr {$y + $w}] $supply}
