@@ -4,6 +4,7 @@ Drivane codes: every code seen at the encoder output
 * ------------------------------------------------------------------
 
 .include $ROOT/benches/tdc_bench.inc
+.include $ROOT/benches/tdc_cosim.inc
 .include $ROOT/benches/tdc_predict.inc
 
 .control

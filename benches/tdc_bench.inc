@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* tdc_bench.inc  Core, control logic and drivers for conversions
+* tdc_bench.inc  Core and drivers for conversions
 * ------------------------------------------------------------------
 
 .include $ROOT/benches/drivane.inc
@@ -91,4 +91,3 @@ CQ53 q53 0 5f
 .ic v(xgrid.xa40.qs)=0 v(xgrid.xa41.qs)=0 v(xgrid.xa42.qs)=0 v(xgrid.xa43.qs)=0
 .ic v(xgrid.xa50.qs)=0 v(xgrid.xa51.qs)=0 v(xgrid.xa52.qs)=0 v(xgrid.xa53.qs)=0
 
-.include $ROOT/benches/tdc_cosim.inc

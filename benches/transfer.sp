@@ -4,6 +4,7 @@ Drivane transfer: thresholds, linearity and back-to-back conversions
 * ------------------------------------------------------------------
 
 .include $ROOT/benches/tdc_bench.inc
+.include $ROOT/benches/tdc_cosim.inc
 .include $ROOT/benches/tdc_predict.inc
 
 .control
