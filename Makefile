@@ -6,7 +6,7 @@ PYTHON  ?= python3
 BUILD   := build
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: all layout test signoff clean
+.PHONY: all layout test signoff records record-transfer record-mismatch record-trim record-jitter plots clean
 
 all: $(BUILD)/tdc_ctrl_cosim.so layout
 
@@ -58,6 +58,34 @@ signoff: all
 	  signoff run $$config || status=1; \
 	done; \
 	exit $$status
+
+# ------------------------------------------------------------------
+# Long records on the model, outside CI
+# ------------------------------------------------------------------
+# Run folders go under build/records, and the datasheet's plots and
+# record tables are made from them and from a sign-off run's values.
+
+RECORDS        := $(BUILD)/records
+RECORDS_CONFIG := signoff/records/drivane_records.toml
+SIGNOFF_VALUES ?= $(BUILD)/signoff/drivane/spec/values.csv
+RUN            ?= unnamed run
+
+records: record-transfer record-mismatch record-trim record-jitter
+
+record-transfer: all
+	signoff sim $(RECORDS_CONFIG) model_record --out $(RECORDS)/transfer
+
+record-mismatch: all
+	signoff sim $(RECORDS_CONFIG) model_mismatch --out $(RECORDS)/mismatch
+
+record-trim: all
+	signoff sim $(RECORDS_CONFIG) trim_record --out $(RECORDS)/trim
+
+record-jitter: all
+	signoff sim $(RECORDS_CONFIG) jitter --out $(RECORDS)/jitter
+
+plots:
+	$(PYTHON) doc/plot_datasheet.py $(SIGNOFF_VALUES) $(RECORDS) doc --run "$(RUN)"
 
 clean:
 	rm -rf $(BUILD)

@@ -8,7 +8,8 @@ the held code in drivane.inc.
 The step is the one that the transfer bench reports, (T15 - T1)/14, taken
 from the tap delays of one conversion: T15 - T1 = (S5 - S0) - (P2 - P0).
 The step falls as the code rises, so a bisection over the 16 codes needs
-five conversions.
+five conversions. With --all, every code is simulated, for the record of
+the step over the trim range.
 """
 
 import os
@@ -130,7 +131,11 @@ def simulate(code, folder, root):
     return step_of(result.stdout)
 
 
-def main():
+def main(argv):
+    every_code = argv == ["--all"]
+    if argv and not every_code:
+        print(f"trim_search.py: unknown arguments {argv}", file=sys.stderr)
+        return 2
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -139,8 +144,9 @@ def main():
     try:
         held = held_code(os.path.join(root, "benches", "drivane.inc"))
         found, tried = bisect(lambda code: simulate(code, folder, root))
-        if held not in tried:
-            tried[held] = simulate(held, folder, root)
+        for code in range(CODES) if every_code else [held]:
+            if code not in tried:
+                tried[code] = simulate(code, folder, root)
     except (SearchError, KeyError) as error:
         print(f"trim_search.py: {error}", file=sys.stderr)
         return 1
@@ -154,4 +160,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

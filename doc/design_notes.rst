@@ -390,6 +390,32 @@ sources, and ngspice can fail on a breakpoint at the stop time. The last
 source point of the transfer, codes and prediction conversions now lies
 1 ns beyond the run's end.
 
+4.10 Arbiter offsets that move with the row
+-------------------------------------------
+
+The model bench reads each position's offset from a sweep in which every
+arbiter sees the same tap skew. Its first sweep held skews of -1, 0 and
++1 ps between two far ones, and at ss_cold rows 1 to 5 had already
+flipped at the lowest of them, so a second pass of eight runs followed
+and the bench took 9.8 minutes at ss_cold. The arbiters' kickback on
+the tap drivers moves each run's skew by about +0.5 ps from its target,
+and the extracted grid puts the offset of rows 1 to 5 near -1 ps there
+against -0.1 ps for row 0. The first pass now starts at -2 ps, and the
+wider pass runs only for a position whose flip it does not bracket.
+
+4.11 Icarus and the timed model
+-------------------------------
+
+Icarus 13 has no unpacked array parameters, so the model reads its
+parameters from a file at time zero. A ``case`` on a string variable
+compared the widths of the two strings and matched nothing, so the
+first model loaded no value and every Q read unknown. The loader now
+compares with ``if``. ``$isunknown`` on a concatenation called a known
+code unknown, and the model testbench tests the reduction XOR instead.
+The trim code's initial value is given at its declaration, so that a
+testbench that loads the file at time zero cannot race the model's own
+initial block.
+
 5 Crossed corners
 =================
 
@@ -533,4 +559,21 @@ corners. The bias follows the supply there as its (VDD - VGS)/R
 reference does, and the step (18.3 ps) is well inside its limits, so the
 window and not the bias is what misses. It is listed in the pending list
 and not widened.
+
+Three changes of the bias were tried on the bias bench at ss, 1.98 V,
+-20 C, each figure scaled to the 517 uA that the design gives at tt. A
+PMOS mirror at L = 1 um in place of 0.5 um gave 736 uA, so the mirror's
+channel-length modulation is not the cause. A reference diode four times
+wider gave 809 uA. VBN diodes at L = 0.5 um, matched to the starving
+devices, gave 645 uA with 574 uA at tt, so they meet the window. They
+remove the rise of the ss current that the narrow diodes give (design
+note 2.9), and the lines bench at code 10 then gives 27.20 ps at ss_cold
+and 27.57 ps at ss, 85 C, against 26.55 and 27.45 ps for the design.
+Trimmed to 20 ps at tt, that is about 28.2 ps at ss, 85 C (an estimate
+from the trim step), past the step's 28 ps limit. Most of the rise
+comes from the (VDD - VGS)/R reference. With VGS at 0.49 and 0.50 V
+(bias bench) it gives 31 percent of the 39 percent between 1.62 and
+1.98 V at ss, -20 C. The reference tracks
+the supply by design, because the starved delay goes as VDD over the
+current, so the window stays missed at this crossing.
 
