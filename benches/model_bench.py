@@ -8,7 +8,10 @@ The tap run gives every tap's delay from its pin and the ARM delays, the
 arbiter run gives each position's offset and decision time. The model
 then runs in Icarus. With --bisect, each model threshold brackets a
 fresh bisection on the transistors, to 2 ps. With --sweep STEP, the
-model's transfer is swept through tdc_ctrl in steps of STEP ps.
+model's transfer is swept through tdc_ctrl in steps of STEP ps. With
+--ideal-arbiters the arbiter run is left out, and every arbiter has no
+offset and decides at once, so that the model's thresholds come from the
+tap run alone.
 """
 
 import argparse
@@ -278,14 +281,17 @@ def run_model(folder, parameters, mode, output, extra=()):
 # Transistor bisection
 # ------------------------------------------------------------------
 
-def bisection_deck(thresholds, tap_start):
+def bisection_deck(thresholds, tap_start, tap_stop):
     """The conversion deck with the model's thresholds and the tap run's
-    start tap delays as vectors, in seconds."""
+    tap delays as vectors, in seconds."""
     centres = " ".join(f"{thresholds[k] * 1e-12:.6e}" for k in range(tdc_post.CODES))
-    taps = " ".join(f"{tap_start[i] * 1e-12:.6e}" for i in range(STARTS))
+    starts = " ".join(f"{tap_start[i] * 1e-12:.6e}" for i in range(STARTS))
+    stops = " ".join(f"{tap_stop[j] * 1e-12:.6e}" for j in range(STOPS))
     body = conversion_deck()
     body += (".control\nsetplot const\n"
-             f"compose centre values {centres}\ncompose tap_start values {taps}\n.endc\n")
+             f"compose centre values {centres}\n"
+             f"compose tap_start values {starts}\n"
+             f"compose tap_stop values {stops}\n.endc\n")
     return body + resolved(os.path.join(ROOT, "benches", "model_bisect.inc"))
 
 
@@ -369,6 +375,7 @@ def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--bisect", action="store_true")
     parser.add_argument("--sweep", type=float, metavar="STEP_PS")
+    parser.add_argument("--ideal-arbiters", action="store_true")
     options = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR")
@@ -378,8 +385,11 @@ def main(argv):
         return 2
     try:
         single, indexed = tap_run(folder)
-        sweep = arbiter_run(folder)
-        arbiters = {key: arbiter_parameters(points) for key, points in sweep.items()}
+        if options.ideal_arbiters:
+            arbiters = {(i, j): (0.0, 0.0, 0.0) for i in range(STARTS) for j in range(STOPS)}
+        else:
+            sweep = arbiter_run(folder)
+            arbiters = {key: arbiter_parameters(points) for key, points in sweep.items()}
         parameters = os.path.join(folder, "model.par")
         write_parameters(parameters, held_code(), single, indexed, arbiters)
 
@@ -392,9 +402,10 @@ def main(argv):
         print(f"t1_ps = {t1:.3f}")
         print(f"t2_ps = {t2:.3f}")
         print(f"arm_rise_ps = {single['arm_rise']:.2f}")
-        print(f"offset_ps = {min(offsets):.3f}")
-        print(f"offset_ps = {max(offsets):.3f}")
-        print(f"decide_ps = {max(values[1] for values in arbiters.values()):.2f}")
+        if not options.ideal_arbiters:
+            print(f"offset_ps = {min(offsets):.3f}")
+            print(f"offset_ps = {max(offsets):.3f}")
+            print(f"decide_ps = {max(values[1] for values in arbiters.values()):.2f}")
         for k, value in sorted(model.items()):
             print(f"model_threshold_{k:02d}_ps = {value:.3f}")
         print_linearity("", *tdc_post.linearity(model))
@@ -407,7 +418,7 @@ def main(argv):
             print_linearity("sweep_", *sweep_linearity(read_sweep_codes(output)))
 
         if options.bisect:
-            simulate(folder, "bisect", bisection_deck(model, indexed["tap_start"]))
+            simulate(folder, "bisect", bisection_deck(model, indexed["tap_start"], indexed["tap_stop"]))
             brackets = read_brackets(os.path.join(folder, "brackets.txt"))
             differences, worst, step = model_errors(model, brackets)
             for k, value in sorted(differences.items()):

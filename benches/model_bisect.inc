@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------
 * Each threshold opens with a 2 ps bracket about the model's value. An
 * end that decides the wrong way moves the bracket by 2 ps, until the
-* low end reads 0 and the high end reads 1. A conversion stops once the
-* arbiter under test has had 0.7 ns to decide.
+* low end reads 0 and the high end reads 1. A conversion stops 0.7 ns
+* after the later of the two taps of the arbiter under test.
 
 .control
 set noaskquit
@@ -28,6 +28,7 @@ let trial = 0
 let t_end = 0
 let q_end = 0
 let moves = 0
+let shifts = 0
 let runs = 0
 save q00 q01 q02 q03 q10 q11 q12 q13 q20 q21 q22 q23
 + q30 q31 q32 q33 q40 q41 q42 q43 q50 q51 q52 q53
@@ -41,6 +42,7 @@ while k < 16
   let high = centre[k] + 1p
   let low_known = 0
   let high_known = 0
+  let shifts = 0
   while high_known = 0
     let trial = high
     if low_known = 0
@@ -48,8 +50,8 @@ while k < 16
     end
 
     let t_end = t_start + tap_start[i] + 0.7n
-    if trial > 0
-      let t_end = t_end + trial
+    if trial + tap_stop[j] > tap_start[i]
+      let t_end = t_start + trial + tap_stop[j] + 0.7n
     end
     let pts[6] = t_end + 1n
     alter @VSTART[pwl] = pts
@@ -67,7 +69,7 @@ while k < 16
       if q_end > half
         let high = low
         let low = low - 2p
-        let moves = moves + 1
+        let shifts = shifts + 1
       else
         let low_known = 1
       end
@@ -77,14 +79,15 @@ while k < 16
       else
         let low = high
         let high = high + 2p
-        let moves = moves + 1
+        let shifts = shifts + 1
       end
     end
-    if moves > 8
+    if shifts > 8
       echo "model bisection: no bracket for k = $&k"
       quit 1
     end
   end
+  let moves = moves + shifts
   let low_ps = low*1e12
   let high_ps = high*1e12
   echo "$&k $&low_ps $&high_ps" >> brackets.txt

@@ -416,6 +416,15 @@ The trim code's initial value is given at its declaration, so that a
 testbench that loads the file at time zero cannot race the model's own
 initial block.
 
+4.12 Bracket moves counted over all thresholds
+----------------------------------------------
+
+The model bench's bisection allowed eight moves of a bracket, and
+counted them over all 15 thresholds instead of each one. At ss_cold the
+model lies about 2 ps below the transistors at eight thresholds, so the
+ninth move stopped the run at k = 10. The limit now holds for each
+threshold, and the total is only reported.
+
 5 Crossed corners
 =================
 
@@ -576,4 +585,19 @@ comes from the (VDD - VGS)/R reference. With VGS at 0.49 and 0.50 V
 1.98 V at ss, -20 C. The reference tracks
 the supply by design, because the starved delay goes as VDD over the
 current, so the window stays missed at this crossing.
+
+6 Control logic
+===============
+
+6.1 Encoder delay at the slow corner
+------------------------------------
+
+The first routed tdc_ctrl missed B_enc by 0.93 ns at the slow corner (ss,
+100 C, 1.60 V) with the 5 percent derate. Synthesis had mapped the OR of
+the one-hot code into an or4, whose four PMOS in series took 1.1 to 1.45
+ns alone, and the port buffers that the flow inserts added about 0.5 ns.
+Resizing did not recover either. Gates with three PMOS or four NMOS in
+series and two-stage gates are now left out of synthesis, the ports are
+not buffered, and the core is placed at 20 percent utilisation. The slack
+on the B_enc path is +0.09 ns at the slow corner.
 

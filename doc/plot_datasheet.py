@@ -29,7 +29,7 @@ STEP_TOLERANCE_PS = 0.001
 LSB_TOLERANCE     = 0.0002
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-NETLIST_WORDS = {"layout": "extracted", "schematic": "schematic", "configured": "configured"}
+NETLIST_WORDS = {"layout": "all extracted", "schematic": "not all extracted", "configured": "configured"}
 
 #           corner     colour
 COLOURS = {"tt":      "#1f5fa8",

@@ -220,6 +220,7 @@ module tdc_core_model #(
                 real skew;
                 real winner_at;
                 real settle_at;
+                real lone_wait = FAR_SKEW + (offset[P] < 0.0 ? -offset[P] : offset[P]);
                 logic start_wins;
 
                 if (!arm || decided)
@@ -235,8 +236,8 @@ module tdc_core_model #(
                 end else begin
                     // One tap alone wins once the other is FAR_SKEW late
                     winner_at = start_at >= 0.0 ? start_at : stop_at;
-                    if (($realtime - winner_at) / PS < FAR_SKEW + (offset[P] < 0.0 ? -offset[P] : offset[P])) begin
-                        recheck <= #((FAR_SKEW + (offset[P] < 0.0 ? -offset[P] : offset[P])) * PS) ~recheck;
+                    if (($realtime - winner_at) / PS < lone_wait) begin
+                        recheck <= #(lone_wait * PS) ~recheck;
                         return;
                     end
                     start_wins = start_at >= 0.0;
