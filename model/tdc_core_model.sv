@@ -26,24 +26,27 @@ module tdc_core_model #(
     // ------------------------------------------------------------------
     // Parameters from the block runs, in ps
     // ------------------------------------------------------------------
-    // tap_start[i], tap_stop[j]  pin rising to tap rising
-    // reset_start[i], reset_stop[j]  pin falling to tap falling
+    // Taps 0 to 5 are the start line's S0 to S5 and taps 6 to 9 the stop
+    // line's P0 to P3, so that tap_start i is rise[i] and tap_stop j is
+    // rise[6 + j] in the parameter file.
+    // rise[t]       pin rising to tap rising
+    // reset[t]      pin falling to tap falling
     // offset[4i+j]  tap skew Pj - Si at which Q(i,j) flips
     // decide[4i+j]  Q settled after the winning tap, skew far from offset
     // tau[4i+j]     slope of the decision time against ln(1/skew)
 
     localparam int  STARTS   = 6;
     localparam int  STOPS    = 4;
+    localparam int  TAPS     = STARTS + STOPS;
     localparam int  ARBITERS = STARTS * STOPS;
     localparam real PS       = 1.0e-3;
 
     // Skew beyond which the decision time no longer depends on it
     localparam real FAR_SKEW = 20.0;
+    localparam real MISSING  = -1.0e30;
 
-    real tap_start   [STARTS];
-    real tap_stop    [STOPS];
-    real reset_start [STARTS];
-    real reset_stop  [STOPS];
+    real rise        [TAPS];
+    real reset       [TAPS];
     real offset      [ARBITERS];
     real decide      [ARBITERS];
     real tau         [ARBITERS];
@@ -60,6 +63,15 @@ module tdc_core_model #(
         string line;
         string name;
 
+        // A value left at MISSING was never given
+        foreach (rise[t])        rise[t]   = MISSING;
+        foreach (reset[t])       reset[t]  = MISSING;
+        foreach (offset[p])      offset[p] = MISSING;
+        foreach (decide[p])      decide[p] = MISSING;
+        foreach (tau[p])         tau[p]    = MISSING;
+        arm_rise = MISSING;
+        arm_fall = MISSING;
+
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "tdc_core_model: no parameter file %s", path);
@@ -74,10 +86,14 @@ module tdc_core_model #(
             end else if (read != 3) begin
                 $fatal(1, "tdc_core_model: %s: unreadable line '%s'", path, line);
             end
-            if      (name == "tap_start")   tap_start[index]   = value;
-            else if (name == "tap_stop")    tap_stop[index]    = value;
-            else if (name == "reset_start") reset_start[index] = value;
-            else if (name == "reset_stop")  reset_stop[index]  = value;
+            if ((name.substr(name.len() - 5, name.len() - 1) == "start" && index >= STARTS)
+                    || (name.substr(name.len() - 4, name.len() - 1) == "stop" && index >= STOPS)
+                    || index < 0 || index >= ARBITERS)
+                $fatal(1, "tdc_core_model: %s: %s has no index %0d", path, name, index);
+            if      (name == "tap_start")   rise[index]           = value;
+            else if (name == "tap_stop")    rise[STARTS + index]  = value;
+            else if (name == "reset_start") reset[index]          = value;
+            else if (name == "reset_stop")  reset[STARTS + index] = value;
             else if (name == "offset")      offset[index]      = value;
             else if (name == "decide")      decide[index]      = value;
             else if (name == "tau")         tau[index]         = value;
@@ -90,14 +106,27 @@ module tdc_core_model #(
         $fclose(file);
 
         // 6 + 4 taps twice, 24 positions three times, ARM twice, trim
-        if (count != 2 * (STARTS + STOPS) + 3 * ARBITERS + 3)
+        if (count != 2 * TAPS + 3 * ARBITERS + 3)
             $fatal(1, "tdc_core_model: %s holds %0d values, not %0d", path, count,
-                   2 * (STARTS + STOPS) + 3 * ARBITERS + 3);
+                   2 * TAPS + 3 * ARBITERS + 3);
+        foreach (rise[t])
+            if (rise[t] == MISSING || reset[t] == MISSING)
+                $fatal(1, "tdc_core_model: %s gives no delay of tap %0d", path, t);
+        foreach (offset[p])
+            if (offset[p] == MISSING || decide[p] == MISSING || tau[p] == MISSING)
+                $fatal(1, "tdc_core_model: %s misses a value of arbiter %0d", path, p);
+        if (arm_rise == MISSING || arm_fall == MISSING || trim_code < 0)
+            $fatal(1, "tdc_core_model: %s misses the ARM delays or the trim code", path);
     endtask
 
     initial
         if (PARAMETERS != "")
             load(PARAMETERS);
+
+    // Threshold of arbiter (i, j) in dt, as its equation gives it
+    function automatic real threshold(int i, int j);
+        return rise[i] - rise[STARTS + j] + offset[STOPS * i + j];
+    endfunction
 
     // ------------------------------------------------------------------
     // Supply and trim
@@ -123,70 +152,47 @@ module tdc_core_model #(
     // ------------------------------------------------------------------
     // Delay lines
     // ------------------------------------------------------------------
-    // Tap i rises tap_start[i] after START and falls reset_start[i] after
-    // it falls. A rise still on its way when the fall would overtake it
-    // is dropped, as the global reset clears the line before it arrives.
+    // Tap t rises rise[t] after its line's pin and falls reset[t] after it
+    // falls. A rise still on its way when the fall would overtake it is
+    // dropped, as the global reset clears the line before it arrives.
 
-    logic [STARTS-1:0] start_tap = '0;
-    logic [STOPS-1:0]  stop_tap  = '0;
-    real               start_tap_at [STARTS];
-    real               stop_tap_at  [STOPS];
+    logic [TAPS-1:0] tap = '0;
+    real             tap_at [TAPS];
 
-    for (genvar i = 0; i < STARTS; i++) begin : start_line
-        int  edge_count = 0;
-        real rise_due   = 0.0;
+    wire [STARTS-1:0] start_tap = tap[STARTS-1:0];
+    wire [STOPS-1:0]  stop_tap  = tap[TAPS-1:STARTS];
+
+    for (genvar t = 0; t < TAPS; t++) begin : line
+        wire pin = t < STARTS ? START : STOP;
+
+        int          edge_count = 0;
+        real         rise_due   = 0.0;
         logic [32:0] event_at;
 
-        always @(posedge START) begin
+        always @(posedge pin) begin
             edge_count++;
-            rise_due = $realtime + tap_start[i] * PS;
-            event_at <= #(tap_start[i] * PS) {1'b1, 32'(edge_count)};
+            rise_due = $realtime + rise[t] * PS;
+            event_at <= #(rise[t] * PS) {1'b1, 32'(edge_count)};
         end
 
-        always @(negedge START) begin
-            if (rise_due > $realtime + reset_start[i] * PS)
+        always @(negedge pin) begin
+            if (rise_due > $realtime + reset[t] * PS)
                 edge_count++;
-            event_at <= #(reset_start[i] * PS) {1'b0, 32'(edge_count)};
+            event_at <= #(reset[t] * PS) {1'b0, 32'(edge_count)};
         end
 
         always @(event_at)
             if (event_at[31:0] == 32'(edge_count)) begin
-                start_tap[i] = event_at[32];
+                tap[t] = event_at[32];
                 if (event_at[32])
-                    start_tap_at[i] = $realtime;
-            end
-    end
-
-    for (genvar j = 0; j < STOPS; j++) begin : stop_line
-        int  edge_count = 0;
-        real rise_due   = 0.0;
-        logic [32:0] event_at;
-
-        always @(posedge STOP) begin
-            edge_count++;
-            rise_due = $realtime + tap_stop[j] * PS;
-            event_at <= #(tap_stop[j] * PS) {1'b1, 32'(edge_count)};
-        end
-
-        always @(negedge STOP) begin
-            if (rise_due > $realtime + reset_stop[j] * PS)
-                edge_count++;
-            event_at <= #(reset_stop[j] * PS) {1'b0, 32'(edge_count)};
-        end
-
-        always @(event_at)
-            if (event_at[31:0] == 32'(edge_count)) begin
-                stop_tap[j] = event_at[32];
-                if (event_at[32])
-                    stop_tap_at[j] = $realtime;
+                    tap_at[t] = $realtime;
             end
     end
 
     // ------------------------------------------------------------------
     // Arbiters and their held latches
     // ------------------------------------------------------------------
-    // Q(i,j) = 1 when Pj - Si > offset, that is for
-    //   dt > tap_start[i] - tap_stop[j] + offset(i,j).
+    // Q(i,j) = 1 when Pj - Si > offset, that is for dt > threshold(i, j).
     // A tap already high when ARM rises arrives with ARM. Q settles after
     // the winning tap by
     //   decide + tau ln(FAR_SKEW / |skew - offset|),
@@ -225,8 +231,8 @@ module tdc_core_model #(
 
                 if (!arm || decided)
                     return;
-                start_at = start_tap[i] ? (start_tap_at[i] > arm_at ? start_tap_at[i] : arm_at) : -1.0;
-                stop_at  = stop_tap[j]  ? (stop_tap_at[j]  > arm_at ? stop_tap_at[j]  : arm_at) : -1.0;
+                start_at = start_tap[i] ? (tap_at[i] > arm_at ? tap_at[i] : arm_at) : -1.0;
+                stop_at  = stop_tap[j]  ? (tap_at[STARTS + j] > arm_at ? tap_at[STARTS + j] : arm_at) : -1.0;
                 if (start_at < 0.0 && stop_at < 0.0)
                     return;
 

@@ -79,8 +79,7 @@ module tdc_logic_tb;
     endfunction
 
     function automatic real threshold(int k);
-        return core.tap_start[position_i(k)] - core.tap_stop[position_j(k)]
-             + core.offset[position(k)];
+        return core.threshold(position_i(k), position_j(k));
     endfunction
 
     function automatic int thresholds_below(real dt);
