@@ -77,15 +77,20 @@ module tdc_core_model #(
             $fatal(1, "tdc_core_model: no parameter file %s", path);
         count = 0;
         while ($fgets(line, file)) begin
-            read = $sscanf(line, "%s %d %f", name, index, value);
+            name = "";
+            read = $sscanf(line, "%s", name);
             if (read <= 0 || name.len() == 0 || name.substr(0, 0) == "#")
                 continue;
-            if (read == 2) begin
-                value = index;
-                index = 0;
-            end else if (read != 3) begin
+
+            // ARM delays and the trim code hold one value, every other
+            // name an index and a value
+            index = 0;
+            if (name == "arm_rise" || name == "arm_fall" || name == "trim_code")
+                read = $sscanf(line, "%s %f", name, value) + 1;
+            else
+                read = $sscanf(line, "%s %d %f", name, index, value);
+            if (read != 3)
                 $fatal(1, "tdc_core_model: %s: unreadable line '%s'", path, line);
-            end
             if ((name.substr(name.len() - 5, name.len() - 1) == "start" && index >= STARTS)
                     || (name.substr(name.len() - 4, name.len() - 1) == "stop" && index >= STOPS)
                     || index < 0 || index >= ARBITERS)
