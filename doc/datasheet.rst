@@ -28,8 +28,28 @@ ps. A bubble-correcting encoder turns the 15 threshold bits into the code.
 One bias block, a resistor-set current with a 4-bit trim, sets the
 current of both lines' starving devices.
 
-2 Blocks
-========
+2 Block diagram
+===============
+
+The blocks and their main signals are shown in the following diagram.
+
+.. code-block:: text
+
+               TRIM3..0
+                  |
+             +----------+  VBN
+             | tdc_bias |-------------+------------------+
+             +----------+             |                  |
+                                +-----------+      +-----------+
+      START --------------------| line_start|      | line_stop |------- STOP
+                                | 6 x 80 ps |      | 4 x 60 ps |
+                                +-----------+      +-----------+
+                                  S0..S5 |            | P0..P3
+                                         v            v
+             +---------+  ARM    +--------------------------+   Q00..Q53   +----------+  code, neg
+      CLK ---| tdc_arm |-------->| tdc_grid: 6 x 4 arbiters |------------->| tdc_ctrl |------------->
+             +---------+         | Q(i,j) = Si before Pj    |              | encoder  |  code_q, neg_q,
+                                 +--------------------------+              +----------+  valid
 
 The core is built from the blocks in the following table. Each analog
 block is a hand-written ngspice subcircuit under ``spice/``.
@@ -223,25 +243,294 @@ NEG comes from position (2, 3) at 0 LSB. The eight other positions are
 built as the same arbiter with their outputs unused, so every start tap
 drives four arbiters and every stop tap six.
 
-4.4 Trim
---------
+5 Characteristics
+=================
+
+Every locked row of the specification is given in the following table,
+with its conditions, its limit, and its least, typical and greatest
+figure over the three corners tt (1.8 V, 25 C), ss_cold (1.62 V, -20 C,
+resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The trim
+is held at code 10 everywhere. A figure in parentheses is printed at a
+corner where the row does not apply. Every figure is from the sign-off
+run that .ci/run made on a clean clone of commit 2ec9952. Extracted
+means the arbiter grid extracted from its layout with the bias, lines
+and ARM buffer as schematics with junction areas and estimated wires.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 21 12 11 11 11 17
+
+   * - Row
+     - Conditions
+     - Limit
+     - Least
+     - Typical
+     - Greatest
+     - Source
+   * - convert_typical, convert
+     - 18 conversions at 200 MS/s, each corner
+     - 0 wrong codes
+     - 0
+     - 0
+     - 0
+     - extracted, code read at CODE
+   * - step
+     - (T15 - T1)/14, each corner
+     - 13 to 28 ps
+     - 16.21 (ff_hot)
+     - 19.90
+     - 26.80 (ss_cold)
+     - extracted
+   * - step_trimmed
+     - tt
+     - 19 to 21 ps
+     -
+     - 19.90
+     -
+     - extracted
+   * - dnl
+     - tt, end-point line
+     - +-0.5 LSB
+     - (-0.12, ff_hot)
+     - -0.10, +0.12
+     - (+0.13, ff_hot)
+     - extracted
+   * - inl
+     - tt, end-point line
+     - +-1 LSB
+     - (-0.03)
+     - -0.03, +0.12
+     - (+0.14, ff_hot)
+     - extracted
+   * - dnl_slow_cold (stretch)
+     - ss_cold
+     - +-0.3 LSB
+     - -0.05
+     -
+     - +0.08
+     - extracted
+   * - missing_codes
+     - ss_cold, 20 mismatch samples
+     - 19 of 20
+     -
+     - 20 of 20
+     -
+     - extracted
+   * - valid_time
+     - Q settled after STOP plus B_enc, each corner
+     - 3.5 ns
+     - 2.09 (ff_hot)
+     - 2.24
+     - 2.55 (ss_cold)
+     - extracted
+   * - reset
+     - margin before the next START, each corner
+     - 0 ps or more
+     - 143 (ss_cold)
+     - 529
+     - 698 (ff_hot)
+     - extracted
+   * - power
+     - analog blocks at 200 MS/s, tt
+     - 3 mW
+     - (1.70, ss_cold)
+     - 2.24
+     - (2.99, ff_hot)
+     - extracted
+   * - model
+     - largest model threshold error, each corner
+     - 0.5 LSB
+     - 0.050 (tt)
+     - 0.050
+     - 0.112 (ss_cold)
+     - model against extracted
+   * - logic_bench
+     - Icarus, tdc_ctrl around the model
+     - 0 failed checks
+     -
+     - 0 of 418
+     -
+     - model
+   * - logic_reset
+     - Icarus, after reset
+     - 0 unknown bits
+     -
+     - 0
+     -
+     - model
+   * - flow_setup
+     - slow and fast Liberty, 5 percent derate
+     - 0 ns or more
+     -
+     - 0.0875
+     -
+     - routed logic
+   * - flow_hold
+     - slow and fast Liberty, 5 percent derate
+     - 0 ns or more
+     -
+     - 0.1383
+     -
+     - routed logic
+   * - flow_violations
+     - routed tdc_ctrl
+     - 0
+     -
+     - 0
+     -
+     - routed logic
+
+The step at ss_cold lies 1.20 ps inside its limit. The own row that asks
+for 1.5 ps of margin at every corner and both temperature ends is not
+met (27.45 ps at ss, 1.62 V, 85 C from the lines bench), and it is open
+with three recorded attempts in ``signoff/pending`` (design note 2.9).
+The last Q settles at least 190 ps before CLK falls at its
+2.4 ns minimum high time (ss_cold, START late in its window).
+
+6 Transfer and linearity
+========================
+
+6.1 Transistors
+---------------
+
+The transfer bench bisects each threshold to 1 ps on the extracted grid
+from short conversions that start in precharge, and then runs 18
+conversions back to back at 200 MS/s. DNL and INL come from the sorted
+thresholds with an end-point line. The figures at each corner are given
+in the following table, from the same sign-off run as section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Step (ps)
+     - 19.90
+     - 26.80
+     - 16.21
+   * - DNL, least and greatest (LSB)
+     - -0.10, +0.12
+     - -0.05, +0.08
+     - -0.12, +0.13
+   * - INL, least and greatest (LSB)
+     - -0.03, +0.12
+     - -0.03, +0.09
+     - -0.03, +0.14
+   * - Common threshold offset (LSB)
+     - -0.15
+     - -0.13
+     - -0.14
+
+6.2 Model records
+-----------------
+
+The full transfer is recorded on the timed model, whose parameters come
+from the block runs at each corner (section 9), with a sweep of the
+interval in 0.1 ps steps through tdc_ctrl. ``make record-transfer`` runs
+it outside CI. The code against the interval at the three corners is
+shown in the following figure.
+
+.. figure:: transfer.png
+   :width: 80%
+
+   Transfer at tt, ss_cold and ff_hot (timed model, parameters from
+   block runs with the grid extracted, make records on commit
+   2ec9952; drawn by doc/plot_datasheet.py).
+
+DNL and INL of the same sweeps are shown in the following figure, with
+the transistors' least and greatest figures at tt (section 6.1) as
+dashed lines.
+
+.. figure:: linearity.png
+   :width: 80%
+
+   DNL and INL at tt, ss_cold and ff_hot (timed model as above; dashed,
+   the transfer bench at tt on the extracted grid in the sign-off run of
+   commit 2ec9952; drawn by doc/plot_datasheet.py).
+
+The figures of the model records are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Step, model sweep (ps)
+     - 19.95
+     - 26.78
+     - 16.24
+   * - DNL, model sweep, least and greatest (LSB)
+     - -0.05, +0.06
+     - -0.06, +0.09
+     - -0.06, +0.07
+   * - INL, model sweep, least and greatest (LSB)
+     - -0.01, +0.07
+     - -0.08, +0.08
+     - 0.00, +0.09
+   * - Step, transfer bench on the extracted grid (ps)
+     - 19.90
+     - 26.80
+     - 16.21
+
+6.3 Mismatch on the model
+-------------------------
+
+The mismatch record repeats the model sweep at ss_cold for 20
+fixed-seed samples. Each sample's block runs carry that sample's
+mismatch, so its taps, arbiter offsets and decision times are its own.
+``make record-mismatch`` runs it outside CI. The draws differ from those
+of the codes bench, which simulates the whole core, so the samples do
+not correspond one to one. The result is shown in the following figure.
+
+.. figure:: mismatch.png
+   :width: 80%
+
+   DNL and narrowest code of 20 mismatch samples at ss_cold (timed
+   model, block runs under each sample's mismatch, make records on
+   commit 2ec9952; drawn by doc/plot_datasheet.py).
+
+Over the 20 samples the DNL lies between -0.38 and +0.43 LSB, the
+narrowest code of a sample between 0.62 and 0.91 LSB and the step
+between 26.11 and 27.42 ps. The worst INL of a sample is at most 0.24
+LSB, and every sample shows every code. Two samples (4 and 5) reach
+beyond the +-0.3 LSB of the stretch row at ss_cold, which the
+specification sets on the circuit without mismatch, and none reaches 0.5
+LSB. The codes bench, whose samples simulate the whole core with other
+draws, gives a narrowest code of 0.75 to 0.94 LSB (section 8).
+
+7 Trim
+======
 
 The trim code is chosen once at the typical corner for a 20 ps step and
 is then held at every corner. Codes 0 to 15 set the line current from
 0.78 to 1.19 of its value at code 8 (bias bench at tt). The current acts
 on the starved third of each stage only, so the step at typical moves
-from 21.4 ps at code 0 to 19.6 ps at code 15, about 0.12 ps a code (trim
-bench at tt, step taken as (T15 - T1)/14 from the tap delays). The held
-code is 10, whose step lies nearest 20 ps. All figures are from
-the sign-off run that .ci/run made on a clean clone of commit fe5f2a5,
-with the bias and lines as schematics and the grid extracted.
+from 21.36 ps at code 0 to 19.55 ps at code 15, by 0.07 to 0.19 ps a
+code. The held code is 10 (19.96 ps), whose step lies nearest 20 ps. The
+step is taken as (T15 - T1)/14 from the tap delays of one conversion, as
+the trim bench of sign-off does, and every code was simulated by
+``make record-trim`` outside CI. The step over the codes is shown in the
+following figure.
 
-4.5 Matching
-------------
+.. figure:: trim_step.png
+   :width: 70%
+
+   Step over the trim codes at tt (schematic bias and lines with the
+   grid extracted, make records on commit 2ec9952; drawn by
+   doc/plot_datasheet.py).
+
+8 Matching
+==========
 
 The spread over fixed-seed mismatch samples is given in the following
 table, from the sign-off run that .ci/run made on a clean clone of
-commit fe5f2a5, with the arbiter grid extracted. The lines bench runs 20
+commit 2ec9952, with the arbiter grid extracted. The lines bench runs 20
 samples at each corner, and the codes bench 20 samples at ss_cold with
 the trim held. The threshold sigma and the DNL sigma come from each
 codes sample's predicted thresholds, normalised to that sample's own end
@@ -288,8 +577,236 @@ points.
      - 20 of 20
      -
 
-5 Changes from the 45 nm design
-===============================
+9 Timed model
+=============
+
+model/tdc_core_model.sv has the pins of tdc_core and computes each Q
+from its equation. Start tap i rises tap_start(i) after START and stop
+tap j rises tap_stop(j) after STOP, so that the arbiter at (i, j) reads 1
+for
+
+    dt > tap_start(i) - tap_stop(j) + offset(i, j)
+
+where offset(i, j) is the tap skew at which that arbiter flips. With x
+the distance of the skew from the offset, Q settles after the winning
+tap by
+
+    decide(i, j) + tau(i, j) ln(20 ps / x)
+
+and by decide(i, j) alone beyond 20 ps. ARM follows CLK by its
+own rise and fall delays, a tap already high when ARM rises arrives with
+ARM, and the latch holds Q through the precharge. A decision still open
+when ARM falls, a trim code other than the one the delays were taken at,
+or a supply that is not up leaves Q unknown.
+
+The model bench takes these parameters from two block runs at each
+corner and never from a file that another run wrote. One conversion of
+the core at dt = 150 ps gives every tap's rise and reset delay and the
+ARM delays. A sweep of the extracted grid, driven from copies of the tap
+buffers with every arbiter at the same skew, gives each position's
+offset and its decision time near and far from it. Icarus then finds
+the model's 15 thresholds, and each one brackets a fresh 2 ps bisection
+on the transistors. The error is the largest difference with half the
+bracket added, in LSB of the transistors' own step, and is given with
+the block parameters in the following table (model bench, sign-off run
+of commit 2ec9952).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - t1, t2 from the tap run (ps)
+     - 80.03, 60.23
+     - 107.97, 81.56
+     - 65.28, 49.11
+   * - ARM rise delay (ps)
+     - 129.0
+     - 167.8
+     - 111.3
+   * - Arbiter offsets, least and greatest (ps)
+     - -0.17, -0.17
+     - -0.97, -0.07
+     - -0.18, -0.18
+   * - Slowest decision far from the offset (ps)
+     - 195
+     - 290
+     - 151
+   * - Model step (ps)
+     - 19.95
+     - 26.78
+     - 16.25
+   * - Model DNL, least and greatest (LSB)
+     - -0.05, +0.06
+     - -0.06, +0.09
+     - -0.07, +0.07
+   * - Largest threshold error (LSB)
+     - 0.050
+     - 0.112
+     - 0.062
+
+A second bench, model_blocks, runs the tap run and the model alone, with
+every arbiter ideal, and its DNL is held within 0.5 LSB at every corner
+by an own row (-0.07 to +0.08 LSB in the same run). It is the short
+bench on which the planted start stage with its starving device at twice
+its width is caught: the model's DNL reaches 0.71 LSB at ff_hot.
+
+10 Control logic
+================
+
+10.1 Logic bench
+----------------
+
+tb/tdc_logic_tb.sv checks tdc_ctrl around the timed model in Icarus,
+with the model's nominal parameters (t1 = 80 ps, t2 = 60 ps). It
+converts every threshold 0.1 LSB either side and every code centre, an
+interval below zero and one above full scale, a period without STOP, a
+period with en low, and two resets asserted in the middle of a
+conversion. Per-position offsets in the model make six q patterns with
+one or two bubbles, among them T1 to T6 and T8 set, which must read 7.
+The reset test counts every unknown output bit from the release of
+reset, with conversions running during reset, because the held Q bits
+are unknown until their first decision. In the sign-off run the bench
+made 418 checks with 0 failures and 0 unknown output bits. With
+the planted priority decoder in place of the encoder it fails 12 checks,
+all on the bubble patterns.
+
+10.2 Layout
+-----------
+
+tdc_ctrl is taken through the kit's stock OpenROAD flow for sky130hd by
+``flow/run_flow.sh``, with the slow (ss, 100 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V) Liberty corners and a 5 percent derate. The constraint
+holds B_enc = 1.5 ns from q to code and neg, read from the benches'
+timing parameters, with q settling 2.5 ns after the rising clk edge. Each
+corner is timed again alone on the routed database with its parasitics.
+The results are given in the following table (flow bench, sign-off run
+of commit 2ec9952).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - slow
+     - fast
+   * - Setup slack (ns)
+     - 0.0875
+     - 1.0489
+   * - Hold slack (ns)
+     - 0.1383
+     - 0.2081
+   * - Routing and design-rule violations
+     - 0
+     -
+   * - Cells
+     - 100
+     -
+   * - Core area (um^2)
+     - 2545
+     -
+
+The setup slack at the slow corner is on the B_enc path. Gates with
+three PMOS or four NMOS in series and two-stage gates are kept out of
+synthesis, because one or4 alone took 1.1 ns of B_enc at the slow corner.
+
+11 Area
+=======
+
+The area of each part is given in the following table. The grid's area
+is its drawn outline from LVS, and the control logic's the routed core of
+the flow. The schematic blocks have no layout yet, so their figure is the
+sum of their device areas (gate and diffusions, MIM plates and resistor
+body) from ``doc/device_area.py``. It leaves out spacing, wells and
+wiring, and is an estimate only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Part
+     - Area (um^2)
+     - Source
+   * - tdc_grid
+     - 4957
+     - drawn, 66.8 by 74.2 um (LVS)
+   * - tdc_ctrl
+     - 2545
+     - routed core (flow), 738 um^2 of cells
+   * - tdc_bias
+     - 6325
+     - estimate, of which 4800 is the VBN decoupling
+   * - tdc_line_start
+     - 234
+     - estimate
+   * - tdc_line_stop
+     - 143
+     - estimate
+   * - tdc_arm
+     - 46
+     - estimate
+
+12 Power and noise
+==================
+
+The analog blocks draw 2.24 mW at 200 MS/s at tt, averaged over the 18
+back-to-back conversions of the transfer bench on the extracted grid,
+against a limit of 3 mW. They draw 1.70 mW at ss_cold and 2.99 mW at
+ff_hot.
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the single-shot jitter is an estimate from .noise and not
+a simulated figure. The drain current noise of one stage's switch and
+starving device, biased at the conversion's VBN with the drain at VDD/2,
+is integrated over the stage's starved window, and over the stack
+current it gives the stage's timing jitter. Stages are taken as
+independent, so a threshold at (i, j) carries i + 1 start and j + 1 stop
+stages. ``make record-jitter`` runs the estimate outside CI, and its
+figures are given in the following table (schematic lines and bias,
+make records on commit 2ec9952).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (estimate)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Starved window, start and stop stage (ps)
+     - 41.2, 30.6
+     - 50.3, 37.0
+     - 37.6, 28.0
+   * - Stack current at VDD/2 (uA)
+     - 446
+     - 375
+     - 484
+   * - Jitter of one start and one stop stage (fs)
+     - 46, 40
+     - 53, 46
+     - 49, 42
+   * - Jitter of T15, six start and three stop stages (fs)
+     - 132
+     - 152
+     - 139
+   * - Jitter of the worst threshold, T12 (fs)
+     - 138
+     - 159
+     - 145
+   * - Jitter of the worst threshold (over 20 ps)
+     - 0.0069
+     - 0.0079
+     - 0.0073
+
+The worst threshold is T12 at (5, 3), whose jitter is below 0.01 LSB
+at every corner, so the converter's noise is set by its 20 ps
+quantisation.
+
+13 Changes from the 45 nm design
+================================
 
 Drivane ports the two-dimensional Vernier TDC of the 45 nm polar-receiver
 converter described in "A 3.8 mW Sub-Sampling Direct RF-to-Digital

@@ -414,7 +414,11 @@ compares with ``if``. ``$isunknown`` on a concatenation called a known
 code unknown, and the model testbench tests the reduction XOR instead.
 The trim code's initial value is given at its declaration, so that a
 testbench that loads the file at time zero cannot race the model's own
-initial block.
+initial block. The loader first scanned every line as a name, an index
+and a value, so ``arm_rise 168.639`` gave 0.639 ps with an index of 168.
+The thresholds did not move, because START comes 0.3 ns after CLK, but
+the model's ARM rose almost with CLK. An index check added later caught
+it, and the ARM delays and the trim code are now read as single values.
 
 4.12 Bracket moves counted over all thresholds
 ----------------------------------------------

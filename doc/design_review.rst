@@ -15,10 +15,11 @@ worst corner with real loads, recomputed its budgets and reported only
 faults that they could show with a failing case. A second reading of the
 plan added the cases SR-1 to SR-3, and a review of the first circuit
 the cases R1-1 to R1-7. The CI run named in the table is the sign-off
-run that .ci/run made on a clean clone of commit fe5f2a5, with the
+run that .ci/run made on a clean clone of commit 2ec9952, with the
 arbiter grid extracted. Every case that held is listed below
-with its fix and the test or run that covers it. A cover marked pending
-belongs to a part that is not built yet and stands in ``signoff/pending``.
+with its fix and the test or run that covers it. Every cover is built.
+The step margin of R1-3 and the bias current at the crossing of R1-7
+stay open in ``signoff/pending``, each with three recorded attempts.
 
 2 Findings
 ==========
@@ -43,7 +44,9 @@ The findings of both reviews are given in the following table.
        measured on transistors plus B_enc = 1.5 ns, which the flow holds
        from q to code and neg.
      - transfer ``valid_ns`` at every corner, read at CODE through
-       d_cosim. The flow's B_enc path is pending.
+       d_cosim, and the flow's ``setup_slack_ns`` on the B_enc path at
+       the slow corner with the 5 percent derate (sign-off run of commit
+       2ec9952).
    * - DR-2
      - START at 2.0 ns with no STOP left taps S4 and S5 after ARM fell,
        and the code read 9 instead of 15.
@@ -80,17 +83,18 @@ The findings of both reviews are given in the following table.
        and stopped at the decision, dummy cells with tied devices only,
        faults on short benches, and measured bench times.
      - The bench table in the README, from the CI run on 8 cores:
-       transfer 10.7 to 11.8 minutes a corner, 17 minutes for every
-       bench of signoff/drivane.toml.
+       transfer 11.1 to 12.3 minutes a corner, 19.7 minutes for every
+       bench of signoff/drivane.toml and 23.1 minutes for the whole of
+       .ci/run.
    * - DR-6
      - With one common arbiter offset the model never held a bubble, so
        a priority decoder passed the logic bench.
      - moderate
      - Per-position offsets in the model and driven q patterns with one
        and two bubbles (T1 to T6 and T8 set must read 7).
-     - The control logic's own testbench holds the bubble patterns now.
-       The logic bench around the model and its planted decoder fault
-       are pending.
+     - The logic bench around the model, whose per-position offsets make
+       one and two bubbles, and the planted priority-decoder fault that it
+       catches with 12 failed checks (sign-off run of commit 2ec9952).
    * - DR-7
      - res_xhigh_po gives 27.7 to 28.7 ps at ss_cold and 13.7 ps at
        ff_hot, outside 13 to 28 ps once trim steps are added.
@@ -128,8 +132,9 @@ The findings of both reviews are given in the following table.
      - en is sampled at the edge that opens a period and qualifies it,
        and valid follows one edge later. A period without START must be
        run with en low.
-     - The control logic's own testbench (en low for a period gives
-       valid low one edge later). The logic bench is pending.
+     - The control logic's own testbench and the logic bench around the
+       model (en low for a period gives valid low at the edge that closes
+       it), in the sign-off run of commit 2ec9952.
    * - R1-1
      - Normalised to their own end points, 20 ss_cold samples gave a DNL
        sigma of 0.5 to 0.7 LSB and a narrowest code under 0.1 LSB in 10
@@ -199,7 +204,8 @@ The findings of both reviews are given in the following table.
        crossings (design note 5). Every crossing holds the step, t1/t2
        (-0.67 percent at ss, 1.98 V, -20 C), the tap spacing and the
        grid's decision. The replica current at ss, 1.98 V, -20 C (735
-       uA) lies above the own window of the bias_current row and is
-       listed in the pending list.
+       uA) lies above the own window of the bias_current row and stays
+       open in the pending list with three recorded attempts (design
+       note 5).
      - lines ``line_step_supply`` and ``line_step_temperature`` at every
        corner (CI run), and the one-off crossing runs outside CI.

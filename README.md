@@ -36,30 +36,38 @@ encoder in SystemVerilog turns the grid into the code. The datasheet is
 
 ## Results
 
-Every figure below comes from transistors: the arbiter grid extracted
-from its layout (capacitance only), the bias, lines and ARM buffer as
-schematics with junction areas and estimated wire loads, and the control
-logic in Verilator through d_cosim. No figure comes from the model. All
-figures are from the `signoff run` that `.ci/run` made on a clean clone
-of commit fe5f2a5, at each corner in the following table.
+The figures in the following table come from the `signoff run` that
+`.ci/run` made on a clean clone of commit 2ec9952. Each row names its
+source in the last column. Extracted means the arbiter grid extracted
+from its layout (capacitance only), with the bias, lines and ARM buffer
+as schematics with junction areas and estimated wire loads and the
+control logic in Verilator through d_cosim. Model means the timed model
+in Icarus, with its parameters from block runs on the same circuits at
+the same corner. Flow means tdc_ctrl routed by the stock OpenROAD flow.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+| Figure | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
-| Wrong codes in 18 conversions at 200 MS/s | 0 | 0 | 0 | 0 | transfer |
-| Step (ps) | 13 to 28, and 19 to 21 at tt | 19.90 | 26.80 | 16.21 | transfer |
-| DNL, least and greatest (LSB) | +-0.5 at tt | -0.10, +0.12 | -0.05, +0.08 | -0.12, +0.13 | transfer |
-| INL, least and greatest (LSB) | +-1 at tt | -0.03, +0.12 | -0.03, +0.09 | -0.03, +0.14 | transfer |
-| Common threshold offset (LSB) | | -0.15 | -0.13 | -0.14 | transfer |
-| Code valid after STOP (ns) | 3.5 | 2.24 | 2.55 | 2.09 | transfer |
-| Reset margin before the next START (ps) | 0 or more | 529 | 143 | 698 | transfer |
-| Last decision before CLK falls (ps) | 150 or more (own) | 515 | 190 | 677 | transfer |
-| Analog power at 200 MS/s (mW) | 3 at tt | 2.24 | 1.70 | 2.99 | transfer |
-| Mismatch samples with no missing code | 19 of 20 | | 20 of 20 | | codes |
-| Narrowest code over 20 samples (LSB) | 0.3 in 19 of 20 (own) | | 0.75 to 0.94 | | codes |
-| t1/t2 error (%) | +-1.5 (own) | -0.32 | -0.58 | -0.19 | lines |
-| t1/t2 sigma, 20 samples (%) | 1 (own) | 0.65 | 0.84 | 0.52 | lines |
-| Worst tap spacing, least to greatest sample (%) | 5 in 19 of 20 (own) | 1.0 to 3.4 | 1.2 to 4.3 | 1.1 to 3.4 | lines |
-| Arbiter decision, 2 ps apart (ps) | 1000 (own) | 381 | 666 | 284 | grid |
+| Wrong codes in 18 conversions at 200 MS/s | 0 | 0 | 0 | 0 | transfer, extracted |
+| Step (ps) | 13 to 28, and 19 to 21 at tt | 19.90 | 26.80 | 16.21 | transfer, extracted |
+| DNL, least and greatest (LSB) | +-0.5 at tt | -0.10, +0.12 | -0.05, +0.08 | -0.12, +0.13 | transfer, extracted |
+| INL, least and greatest (LSB) | +-1 at tt | -0.03, +0.12 | -0.03, +0.09 | -0.03, +0.14 | transfer, extracted |
+| Common threshold offset (LSB) | | -0.15 | -0.13 | -0.14 | transfer, extracted |
+| Code valid after STOP (ns) | 3.5 | 2.24 | 2.55 | 2.09 | transfer, extracted |
+| Reset margin before the next START (ps) | 0 or more | 529 | 143 | 698 | transfer, extracted |
+| Last decision before CLK falls (ps) | 150 or more (own) | 515 | 190 | 677 | transfer, extracted |
+| Analog power at 200 MS/s (mW) | 3 at tt | 2.24 | 1.70 | 2.99 | transfer, extracted |
+| Mismatch samples with no missing code | 19 of 20 | | 20 of 20 | | codes, extracted |
+| Narrowest code over 20 samples (LSB) | 0.3 in 19 of 20 (own) | | 0.75 to 0.94 | | codes, extracted |
+| t1/t2 error (%) | +-1.5 (own) | -0.32 | -0.58 | -0.19 | lines, extracted |
+| t1/t2 sigma, 20 samples (%) | 1 (own) | 0.65 | 0.84 | 0.52 | lines, extracted |
+| Worst tap spacing, least to greatest sample (%) | 5 in 19 of 20 (own) | 1.0 to 3.4 | 1.2 to 4.3 | 1.1 to 3.4 | lines, extracted |
+| Arbiter decision, 2 ps apart (ps) | 1000 (own) | 381 | 666 | 284 | grid, extracted |
+| Largest model threshold error (LSB) | 0.5 | 0.050 | 0.112 | 0.062 | model, model against extracted |
+| Model DNL from the tap run, arbiters ideal, least and greatest (LSB) | +-0.5 (own) | -0.05, +0.06 | -0.05, +0.08 | -0.07, +0.07 | model_blocks, model |
+| Logic bench, failed checks | 0 | 0 of 418 | | | logic, model |
+| Unknown outputs after reset (bits) | 0 | 0 | | | logic, model |
+| Setup and hold slack, worse of slow and fast (ns) | 0 or more | 0.0875, 0.1383 | | | flow |
+| Routing and design-rule violations | 0 | 0 | | | flow |
 
 The last Q settles at least 190 ps before CLK falls, at ss_cold with
 START late in its window (design note 3.5). The step at ss_cold lies
@@ -80,16 +88,30 @@ Magic device generators.
 The held trim code is 10 (TRIM3..TRIM0 = 1010). The trim bench finds it
 at tt as the code whose step lies nearest 20 ps (19.96 ps in the trim
 bench of the same run).
-Rows that are not met yet, and parts that are not built, are listed with
-their reasons in [signoff/pending](signoff/pending), which CI prints.
+
+The timed model's thresholds lie within 0.112 LSB of the transistors' at
+every corner, each bracketed by a fresh 2 ps bisection of the extracted
+grid. The routed control logic measures 2545 um^2 of core with 100
+cells. Every row of the specification is built and run. Two own items
+stay open in [signoff/pending](signoff/pending), which CI prints, each
+with three recorded attempts and its best figure: the step margin at
+ss_cold and the bias current at the crossing ss, 1.98 V, -20 C.
+
+Long records run on the timed model outside CI: the full transfer at
+every corner in 0.1 ps steps, 20 mismatch samples at ss_cold, the step
+at every trim code and a jitter estimate from .noise. Their results are
+in the datasheet.
 
 ## Use
 
-Two commands build and check everything from a clean clone:
+Two commands build and check everything from a clean clone, and two more
+make the long records and the datasheet's plots:
 
 ```
 make test       # builds the cosimulation library and the layout, runs the own tests
 make signoff    # signoff run on every configuration in signoff/
+make records    # long records on the model, outside CI (signoff/records/)
+make plots      # the datasheet's plots from a sign-off run and the records
 ```
 
 `.ci/run` installs what the tests import, runs both and prints
@@ -109,8 +131,10 @@ The project needs these tools of the machine image:
 | Verilator, through `ngspice vlnggen` | The control logic inside the transistor benches |
 | Magic | The arbiter grid's layout |
 | KLayout's Python module (`$PYTHON_EXE`) | The layout picture in doc/ |
-| Icarus Verilog | The control logic's own testbench |
-| Python 3 with pytest | Post scripts, trim search and their tests |
+| Icarus Verilog | The control logic's own testbench, the timed model and the logic bench |
+| OpenROAD flow scripts, OpenROAD and Yosys (`$FLOW_HOME`) | The flow of tdc_ctrl on sky130hd |
+| Python 3 with pytest | Post scripts, the model, logic and flow benches' scripts and their tests |
+| matplotlib (outside CI, installed by pip) | The datasheet's plots |
 
 Icarus under d_cosim runs only in the first analysis of an ngspice
 process, and the transfer and codes decks run many analyses, so those
@@ -120,24 +144,49 @@ decks take the control logic through Verilator (see the design notes).
 
 The benches and their time per run are given in the following table.
 Each time is a run's wall time in the `signoff run` that `.ci/run` made
-on a clean clone of commit fe5f2a5, which ran the benches on 8
-cores with up to eight runs at once and one ngspice thread a run, so it
-stands for the run's CPU time.
+on a clean clone of commit 2ec9952, which ran the benches on 8 cores
+with up to eight runs at once and one ngspice thread a run, so it stands
+for the run's CPU time.
 
 | Bench | Kind | What it runs | Time a run (s) |
 |---|---|---|---|
-| transfer | deck, post | Prediction conversion, threshold search (32 conversions), 18 conversions back to back | tt 706, ss_cold 699, ff_hot 643 |
-| codes | deck, post | Prediction, one conversion a code centre, bisection for a code not seen | ss_cold 161 to 214 a sample, 185 on average (20 samples) |
-| lines | deck | Both lines launched together into the armed grid | 16 to 24 (75 runs: corners, both supply and temperature ends, 20 samples a corner) |
+| model | command | Tap run, arbiter sweep (6 or more skews), model thresholds in Icarus, 2 ps transistor bracket for each of 15 thresholds | tt 345, ss_cold 463, ff_hot 326 |
+| transfer | deck, post | Prediction conversion, threshold search (32 conversions), 18 conversions back to back | tt 712, ss_cold 735, ff_hot 664 |
+| codes | deck, post | Prediction, one conversion a code centre, bisection for a code not seen | ss_cold 154 to 221 a sample, 184 on average (20 samples) |
+| lines | deck | Both lines launched together into the armed grid | 16 to 23 (75 runs: corners, both supply and temperature ends, 20 samples a corner) |
 | bias | deck | Operating point at all 16 trim codes | 1 |
-| grid | deck | ARM and the extracted grid from tap drivers, offset bisection, two periods | 125 to 140 |
-| trim | command | Bisection over the trim codes at tt | 132 |
+| grid | deck | ARM and the extracted grid from tap drivers, offset bisection, two periods | 104 to 108 |
+| model_blocks | command | Tap run and the model's thresholds, arbiters ideal | 20 to 23 |
+| logic | command | Logic bench in Icarus | under 1 |
+| flow | command | Stock OpenROAD flow of tdc_ctrl and a timing run at each corner | 149 |
+| trim | command | Bisection over the trim codes at tt | 104 |
 
-In that run the benches of signoff/drivane.toml took 17 minutes and its
-two planted faults 34 s. signoff/tdc_grid.toml took about 3 minutes:
-DRC 14 s, LVS and extraction 6 s each, the grid bench 146 s at its three
-corners, and its layout fault 6 s. The whole of `.ci/run` took 20.9
-minutes on 8 cores, and its bench runs add up to 135 CPU-minutes.
+In that run the benches of signoff/drivane.toml took 19.7 minutes and
+its four planted faults 49 s. signoff/tdc_grid.toml took about 2
+minutes: DRC 9 s, LVS and extraction 4 s each, the grid bench 113 s at
+its three corners, and its layout fault 6 s. The whole of `.ci/run` took
+23.1 minutes on 8 cores, and its bench runs add up to 150 CPU-minutes.
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults, which sign-off applies to
+a copy of the project, and each is caught in the run named above as the
+following table gives.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| bias_swapped_weights.patch | Trim legs with their binary weights swapped | caught by spec:bias_trim_monotonic: -9.3073 % (at least 0.5) at ff_hot; 3 values from -9.3073 to -7.1814, 3 outside |
+| line_wide_starver.patch | The starving device of start stage 2 at twice its width | caught by spec:line_spacing: 11.9134 % (at most 5) at ff_hot; 3 values from 8.1721 to 11.913, 3 outside |
+| line_wide_starver.patch | The same patch, judged on the model | caught by spec:model_dnl: 0.7101 LSB (at least -0.5, at most 0.5) at ff_hot; 6 values from -0.6087 to 0.7101, 5 outside |
+| ctrl_priority_decoder.patch | A priority decoder in place of the bubble-correcting encoder | caught by spec:logic_bench: 12 checks (at most 0) at tt |
+| grid_arm_via_cut.patch | A cut via on the ARM route to one column (tdc_grid) | caught by lvs:tdc_grid: 302 nets in the layout, 301 in the schematic; in the layout, port ARM lacks 6 nfet_01v8 gate, 24 pfet_01v8 gate; unmatched nets of the layout: net@(35.625,9.47) (6 nfet_01v8 gate, 24 pfet_01v8 gate) |
+
+The records of `make records` run outside CI, from
+signoff/records/drivane_records.toml: model_record (the model bench with
+a 0.1 ps sweep at each corner), model_mismatch (the same at ss_cold for
+20 samples), trim_record (the step at every trim code at tt) and jitter
+(the .noise estimate at each corner). On 8 cores they take about
+16 minutes.
 
 ## Files
 
@@ -147,7 +196,9 @@ minutes on 8 cores, and its bench runs add up to 135 CPU-minutes.
 | layout/ | Magic script of the arbiter grid |
 | benches/ | ngspice decks, their shared includes, post scripts and the trim search |
 | rtl/ | tdc_ctrl |
-| tb/ | Testbench of tdc_ctrl and its cosimulation wrapper |
-| signoff/ | drivane.toml, tdc_grid.toml, the locked limits and the pending list |
-| doc/ | Datasheet, design review, design notes, and the layout picture with its script |
+| model/ | Timed model of the analog core |
+| tb/ | Testbench of tdc_ctrl, the logic bench, the model's threshold and sweep bench, and the cosimulation wrapper |
+| flow/ | OpenROAD configuration, constraint and flow script of tdc_ctrl |
+| signoff/ | drivane.toml, tdc_grid.toml, the locked limits, the pending list, and the records configuration in signoff/records/ |
+| doc/ | Datasheet, design review, design notes, the plots with their scripts, and the device area estimate |
 | tests/ | Own tests, planted faults in tests/faults |
