@@ -70,7 +70,7 @@ def main():
         os.makedirs(folder, exist_ok=True)
         if not os.path.isfile(parameters):
             raise BenchError(f"no parameter file {parameters}")
-        run(["iverilog", "-g2012", "-o", program]
+        run(["iverilog", "-g2012", "-I", os.path.join(root, "tb"), "-o", program]
             + [os.path.join(root, source) for source in SOURCES],
             os.path.join(folder, "compile.log"))
         text = run(["vvp", "-n", program, f"+parameters={parameters}"],

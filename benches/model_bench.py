@@ -264,8 +264,8 @@ def run_model(folder, parameters, mode, output, extra=()):
     if not os.path.isfile(binary):
         sources = [os.path.join(ROOT, path) for path in
                    ("model/tdc_core_model.sv", "rtl/tdc_ctrl.sv", "tb/tdc_model_tb.sv")]
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", binary, *sources],
-                                  capture_output=True, text=True)
+        compiled = subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "tb"),
+                                   "-o", binary, *sources], capture_output=True, text=True)
         if compiled.returncode != 0:
             raise ModelError(f"iverilog: {compiled.stderr.strip()[:300]}")
     result = subprocess.run(["vvp", "-n", binary, f"+parameters={parameters}",

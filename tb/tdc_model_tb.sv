@@ -77,27 +77,14 @@ module tdc_model_tb;
         #(FALL_AT - HIGH_TIME);
         start = 1'b0;
         stop  = 1'b0;
-        #(PERIOD - FALL_AT - 0.1);
-    endtask
-
-    task automatic next_period();
-        #0.1;
+        #(PERIOD - FALL_AT);
     endtask
 
     // ------------------------------------------------------------------
     // Thresholds
     // ------------------------------------------------------------------
-    // Position (i, j) of threshold k; k = 0 is the sign arbiter (2,3).
 
-    function automatic int position_i(int k);
-        int table_i [16] = '{2, 0, 1, 2, 3, 1, 2, 3, 4, 2, 3, 4, 5, 3, 4, 5};
-        return table_i[k];
-    endfunction
-
-    function automatic int position_j(int k);
-        int table_j [16] = '{3, 0, 1, 2, 3, 0, 1, 2, 3, 0, 1, 2, 3, 0, 1, 2};
-        return table_j[k];
-    endfunction
+    `include "tdc_positions.svh"
 
     task automatic find_thresholds(input int file);
         real low;
@@ -119,7 +106,6 @@ module tdc_model_tb;
                 else
                     $fatal(1, "model: Q(%0d,%0d) unknown at dt = %f ps",
                            position_i(k), position_j(k), middle);
-                next_period();
             end
             $fdisplay(file, "%0d %0d %0d %.4f", k, position_i(k), position_j(k),
                       (low + high) / 2.0);
@@ -140,7 +126,6 @@ module tdc_model_tb;
             if ((^{code, neg}) === 1'bx)
                 $fatal(1, "model: code unknown at dt = %f ps", dt);
             $fdisplay(file, "%.4f %0d %0d", dt, code, neg);
-            next_period();
         end
     endtask
 
