@@ -669,9 +669,9 @@ conversion. Per-position offsets in the model make six q patterns with
 one or two bubbles, among them T1 to T6 and T8 set, which must read 7.
 The reset test counts every unknown output bit from the release of
 reset, with conversions running during reset, because the held Q bits
-are unknown until their first decision. In the sign-off run the bench
-made 418 checks with 0 failures and 0 unknown output bits. With
-the planted priority decoder in place of the encoder it fails 12 checks,
+are unknown until their first decision. In the sign-off run of commit
+2ec9952 the bench made 418 checks with 0 failures and 0 unknown output
+bits. With the planted priority decoder in place of the encoder it fails 12 checks,
 all on the bubble patterns.
 
 10.2 Layout
@@ -721,7 +721,9 @@ is its drawn outline from LVS, and the control logic's the routed core of
 the flow. The schematic blocks have no layout yet, so their figure is the
 sum of their device areas (gate and diffusions, MIM plates and resistor
 body) from ``doc/device_area.py``. It leaves out spacing, wells and
-wiring, and is an estimate only.
+wiring, and is an estimate only. The grid and the logic are from the
+sign-off run of commit 2ec9952, the estimate from the netlists of the
+same commit.
 
 .. list-table::
    :header-rows: 1
@@ -755,7 +757,7 @@ wiring, and is an estimate only.
 The analog blocks draw 2.24 mW at 200 MS/s at tt, averaged over the 18
 back-to-back conversions of the transfer bench on the extracted grid,
 against a limit of 3 mW. They draw 1.70 mW at ss_cold and 2.99 mW at
-ff_hot.
+ff_hot (sign-off run of commit 2ec9952).
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the single-shot jitter is an estimate from .noise and not
