@@ -32,18 +32,41 @@ test: all $(BUILD)/tdc_ctrl_tb.vvp
 	grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/tdc_ctrl_tb.log
 
 # ------------------------------------------------------------------
-# Drawn arbiter grid
+# Drawn blocks
 # ------------------------------------------------------------------
+# Each GDS depends on the schematics that its script reads, so that a
+# patched schematic (a planted fault) redraws the block.
 
-LAYOUT_GDS := $(BUILD)/layout/tdc_grid.gds
+MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := tdc_grid
+LAYOUT_GDS   := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
+# $(1) is the cell, $(2) its script; the script finds the cell in CELL
+define draw
+mkdir -p $(BUILD)/layout
+rm -f $@
+CELL=$(1) $(MAGIC) $(2) < /dev/null > $(BUILD)/layout/$(1).log 2>&1
+test -s $@
+endef
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/tdc_grid.tcl
-	mkdir -p $(BUILD)/layout
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tdc_grid.tcl < /dev/null > $(BUILD)/layout/tdc_grid.log 2>&1
-	test -s $@
+$(BUILD)/layout/tdc_grid.gds: layout/tdc_grid.tcl layout/draw.tcl spice/tdc_grid.spice spice/tdc_arbiter.spice
+	$(call draw,tdc_grid,layout/tdc_grid.tcl)
+
+$(BUILD)/layout/tdc_line_%.gds: layout/tdc_line.tcl layout/draw.tcl spice/tdc_line_start.spice spice/tdc_line_stop.spice
+	$(call draw,tdc_line_$*,layout/tdc_line.tcl)
+
+$(BUILD)/layout/tdc_arm.gds: layout/tdc_arm.tcl layout/draw.tcl spice/tdc_arm.spice
+	$(call draw,tdc_arm,layout/tdc_arm.tcl)
+
+$(BUILD)/layout/tdc_bias.gds: layout/tdc_bias.tcl layout/draw.tcl spice/tdc_bias.spice
+	$(call draw,tdc_bias,layout/tdc_bias.tcl)
+
+CORE_PARTS := tdc_grid tdc_line_start tdc_line_stop tdc_arm tdc_bias
+
+$(BUILD)/layout/tdc_core.gds: layout/tdc_core.tcl layout/draw.tcl spice/tdc_core.spice $(CORE_PARTS:%=$(BUILD)/layout/%.gds)
+	$(call draw,tdc_core,layout/tdc_core.tcl)
 
 # ------------------------------------------------------------------
 # Sign-off, every configuration

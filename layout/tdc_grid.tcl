@@ -6,20 +6,9 @@
 # Devices of tdc_arbiter
 # ------------------------------------------------------------------
 
-# Type, W and L of each device come from the schematic that LVS compares
-# against, so the two cannot drift apart.
-proc read_devices {path} {
-    set file [open $path]
-    set devices {}
-    foreach line [split [read $file] "\n"] {
-        if {[regexp {^X(\S+)(?:\s+\S+){4}\s+sky130_fd_pr__([np]fet)_01v8\s+W=(\S+)\s+L=(\S+)} $line -> name type w l]} {
-            dict set devices $name [list $type $w $l]
-        }
-    }
-    close $file
-    return $devices
-}
-
+# Sizes come from the schematic that LVS compares against, so the two
+# cannot drift apart.
+source layout/draw.tcl
 set devices [read_devices spice/tdc_arbiter.spice]
 
 # ------------------------------------------------------------------
@@ -83,49 +72,6 @@ set row_gap        0.60
 set strap_width    1.00
 
 # ------------------------------------------------------------------
-# Paint helpers
-# ------------------------------------------------------------------
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc pad {layer x y width height} {
-    rect $layer [expr {$x - $width/2}] [expr {$y - $height/2}] [expr {$x + $width/2}] [expr {$y + $height/2}]
-}
-
-# An h pad runs along x, a v pad along y.
-proc via1 {x y m1 m2} {
-    foreach {layer way} [list m1 $m1 m2 $m2] {
-        if {$way eq "h"} {pad $layer $x $y 0.32 0.26} else {pad $layer $x $y 0.26 0.32}
-    }
-    pad via1 $x $y 0.26 0.26
-}
-
-proc via2 {x y} {
-    pad m2 $x $y 0.28 0.37
-    pad m3 $x $y 0.34 0.72
-    pad via2 $x $y 0.28 0.28
-}
-
-proc via3 {x y} {
-    pad m3 $x $y 0.32 0.38
-    pad m4 $x $y 0.33 0.74
-    pad via3 $x $y 0.32 0.32
-}
-
-proc bbox {cell} {
-    load $cell -silent
-    select top cell
-    set values [lmap v [select bbox] {magic::i2u $v}]
-    select clear
-    return $values
-}
-
-# ------------------------------------------------------------------
 # Mirrored drawing: side -1 is the start tap half, +1 the stop tap half
 # ------------------------------------------------------------------
 
@@ -140,7 +86,7 @@ proc mirror {layer side u1 y1 u2 y2} {
 
 proc width {name} {
     global devices
-    return [lindex [dict get $devices $name] 1]
+    return [dict get $devices $name w]
 }
 
 # One device of the schematic, gate at u and diffusion from y up, placed
@@ -149,21 +95,13 @@ proc width {name} {
 # generator's 0.22, on the cell's 0.5 um contact pitch, so that devices in
 # series or in parallel share a contact column and one diffusion.
 proc device {name side u y {w {}}} {
-    global devices drawing
-    lassign [dict get $devices $name] type drawn l
-    if {$w eq ""} {set w $drawn}
-    set cell [string map {. p} [format "tdc_%s_%.2f_%.2f" $type $w $l]]
-    if {[cellname list exists $cell] eq "0"} {
-        load $cell -silent
-        set parameters [sky130::sky130_fd_pr__${type}_01v8_defaults]
-        foreach {key value} [list w $w l $l guard 0 topc 0 botc 0 viasrc 0 viadrn 0 \
-                                 viagate 0 full_metal 0 gate_to_diffcont [expr {0.25 - $l / 2}]] {
-            dict set parameters $key $value
-        }
-        sky130::sky130_fd_pr__${type}_01v8_draw $parameters
-        load $drawing -silent
-    }
-    getcell $cell child 0 0 parent [format %.3fum [at $side $u]] [format %.3fum [expr {$y + $w / 2.0}]]
+    global devices
+    set kind [dict get $devices $name kind]
+    set l [dict get $devices $name l]
+    if {$w eq ""} {set w [dict get $devices $name w]}
+    set cell [generator_cell $kind [list w $w l $l guard 0 topc 0 botc 0 viasrc 0 viadrn 0 \
+                                        viagate 0 full_metal 0 gate_to_diffcont [expr {0.25 - $l / 2}]]]
+    place_cell $cell [at $side $u] [expr {$y + $w / 2.0}]
 }
 
 proc gate {side u y1 y2} {
@@ -218,9 +156,7 @@ proc arbiter {} {
     global arm_low tail_bottom tap_level core_bottom cross_low cross_high pull_bottom
     global supply_jog charge_bottom arm_high cell_top rail_height
     global tap_contact latch_pickup arm_column arm_via cell_left first_output cell_right wire_pitch
-    global drawing
-    set drawing tdc_arbiter
-    load $drawing -silent
+    edit_cell tdc_arbiter
     set axis $cell_left
     set ground [expr {$rail_height - 0.28}]
     set supply [expr {$cell_top - $rail_height + 0.18}]
@@ -423,15 +359,13 @@ proc arbiter {} {
 
 proc dummy {} {
     global axis core_bottom pull_bottom cell_top rail_height dummy_width devices
-    global drawing
-    set drawing tdc_dummy
-    load $drawing -silent
+    edit_cell tdc_dummy
     set axis 0
     set ground [expr {$rail_height - 0.28}]
     set supply [expr {$cell_top - $rail_height + 0.18}]
     foreach {name y w bar} [list MIS $core_bottom [width MIS] [expr {$core_bottom - 0.40}] \
                                  MPS $pull_bottom [width MPS] [expr {$pull_bottom + [width MPS] + 0.35}]] {
-        set type [lindex [dict get $devices $name] 0]
+        set type [string range [dict get $devices $name kind] 0 3]
         foreach u {0.75 1.25} {device $name 1 $u $y}
         foreach u {0.50 1.00 1.50} {
             if {$type eq "nfet"} {to_rail 1 $u $ground $y} else {to_rail 1 $u [expr {$y + $w}] $supply}
@@ -453,17 +387,11 @@ proc dummy {} {
 # Grid: rows of dummy, four arbiters, dummy
 # ------------------------------------------------------------------
 
-proc label_on {layer x y text} {
-    pad $layer $x $y 0.34 0.34
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    label $text c $layer
-}
-
 proc grid {arbiter_width dummy_width} {
     global rows columns level region row_gap rail_height strap_width stop_width
     lassign [bbox tdc_arbiter] x1 bottom(tdc_arbiter) x2 row_top
     lassign [bbox tdc_dummy] x1 bottom(tdc_dummy)
-    load tdc_grid -silent
+    edit_cell tdc_grid
     set pitch [expr {$row_top - $bottom(tdc_arbiter) + $row_gap}]
     set right [expr {2 * $dummy_width + $columns * $arbiter_width}]
     set top [expr {($rows - 1) * $pitch + $level(top)}]
