@@ -26,10 +26,10 @@ import tdc_post  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-LINES = {"start": ("spice/tdc_line_start.spice", "xfront.xstart"),
-         "stop":  ("spice/tdc_line_stop.spice", "xfront.xstop")}
+LINES = {"start": ("spice/tdc_line_start.spice", "xstart"),
+         "stop":  ("spice/tdc_line_stop.spice", "xstop")}
 STAGE = 2                   # away from the launch buffer
-BIAS_NODE = "xfront.vbn"
+BIAS_NODE = "vbn"
 STOP_DELAY = 150e-12        # STOP after START, as in the prediction run
 STEP_PS = 20.0
 THRESHOLD = 15

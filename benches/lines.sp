@@ -4,8 +4,6 @@ Drivane lines: tap timing of both delay lines
 * ------------------------------------------------------------------
 
 .include $ROOT/benches/drivane.inc
-.include $ROOT/spice/tdc_front.spice
-.include $ROOT/spice/tdc_core.spice
 
 .option klu
 
@@ -24,41 +22,39 @@ RSTART start_source start {r_source}
 VSTOP  stop_source  0 PWL(0 0 200p 0 {200p+t_edge} {vdd} 1.6n {vdd} {1.6n+t_edge} 0)
 RSTOP  stop_source  stop  {r_source}
 
-XCORE vdd 0 clk start stop trim0 trim1 trim2 trim3
-+ q00 q01 q02 q03 q10 q11 q12 q13 q20 q21 q22 q23
-+ q30 q31 q32 q33 q40 q41 q42 q43 q50 q51 q52 q53 tdc_core
+.include $ROOT/benches/tdc_blocks.inc
 
 .control
-save vdd start stop xcore.s0 xcore.s1 xcore.s2 xcore.s3 xcore.s4 xcore.s5
-+ xcore.p0 xcore.p1 xcore.p2 xcore.p3
+save vdd start stop s0 s1 s2 s3 s4 s5
++ p0 p1 p2 p3
 tran 5p 3n
 let half = v(vdd)[0]/2
 
 * rising taps
-meas tran rs0 when v(xcore.s0)=$&half rise=1
-meas tran rs1 when v(xcore.s1)=$&half rise=1
-meas tran rs2 when v(xcore.s2)=$&half rise=1
-meas tran rs3 when v(xcore.s3)=$&half rise=1
-meas tran rs4 when v(xcore.s4)=$&half rise=1
-meas tran rs5 when v(xcore.s5)=$&half rise=1
-meas tran rp0 when v(xcore.p0)=$&half rise=1
-meas tran rp1 when v(xcore.p1)=$&half rise=1
-meas tran rp2 when v(xcore.p2)=$&half rise=1
-meas tran rp3 when v(xcore.p3)=$&half rise=1
+meas tran rs0 when v(s0)=$&half rise=1
+meas tran rs1 when v(s1)=$&half rise=1
+meas tran rs2 when v(s2)=$&half rise=1
+meas tran rs3 when v(s3)=$&half rise=1
+meas tran rs4 when v(s4)=$&half rise=1
+meas tran rs5 when v(s5)=$&half rise=1
+meas tran rp0 when v(p0)=$&half rise=1
+meas tran rp1 when v(p1)=$&half rise=1
+meas tran rp2 when v(p2)=$&half rise=1
+meas tran rp3 when v(p3)=$&half rise=1
 
 * falling edges
 meas tran fstart when v(start)=$&half fall=1
 meas tran fstop when v(stop)=$&half fall=1
-meas tran fs0 when v(xcore.s0)=$&half fall=1
-meas tran fs1 when v(xcore.s1)=$&half fall=1
-meas tran fs2 when v(xcore.s2)=$&half fall=1
-meas tran fs3 when v(xcore.s3)=$&half fall=1
-meas tran fs4 when v(xcore.s4)=$&half fall=1
-meas tran fs5 when v(xcore.s5)=$&half fall=1
-meas tran fp0 when v(xcore.p0)=$&half fall=1
-meas tran fp1 when v(xcore.p1)=$&half fall=1
-meas tran fp2 when v(xcore.p2)=$&half fall=1
-meas tran fp3 when v(xcore.p3)=$&half fall=1
+meas tran fs0 when v(s0)=$&half fall=1
+meas tran fs1 when v(s1)=$&half fall=1
+meas tran fs2 when v(s2)=$&half fall=1
+meas tran fs3 when v(s3)=$&half fall=1
+meas tran fs4 when v(s4)=$&half fall=1
+meas tran fs5 when v(s5)=$&half fall=1
+meas tran fp0 when v(p0)=$&half fall=1
+meas tran fp1 when v(p1)=$&half fall=1
+meas tran fp2 when v(p2)=$&half fall=1
+meas tran fp3 when v(p3)=$&half fall=1
 
 let t1 = (rs5 - rs0)/5
 let t2 = (rp3 - rp0)/3

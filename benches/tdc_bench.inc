@@ -3,7 +3,6 @@
 * ------------------------------------------------------------------
 
 .include $ROOT/benches/drivane.inc
-.include $ROOT/spice/tdc_front.spice
 
 * KLU gave the same thresholds as the default solver in 20 percent less time
 .option klu
@@ -44,16 +43,8 @@ VEN    en    0 {vdd}
 * ------------------------------------------------------------------
 * Core and control logic
 * ------------------------------------------------------------------
-* The two halves of tdc_core stand at the top level, so that the grid's
-* inner nodes are named from its own instance. signoff renames
-* xgrid.xa00.qs to xgrid.xa00_qs once the grid is extracted, but not a
-* path that starts at a parent.
 
-XFRONT vdd 0 clk start stop trim0 trim1 trim2 trim3
-+ arm s0 s1 s2 s3 s4 s5 p0 p1 p2 p3                 tdc_front
-XGRID  vdd 0 arm s0 s1 s2 s3 s4 s5 p0 p1 p2 p3
-+ q00 q01 q02 q03 q10 q11 q12 q13 q20 q21 q22 q23
-+ q30 q31 q32 q33 q40 q41 q42 q43 q50 q51 q52 q53 tdc_grid
+.include $ROOT/benches/tdc_blocks.inc
 
 * Encoder inputs and their route from the grid's edge
 CQ00 q00 0 5f

@@ -24,8 +24,6 @@ DECK = """Drivane trim search
 .include {header}
 .include {netlist}
 .include {root}/benches/drivane.inc
-.include {root}/spice/tdc_front.spice
-.include {root}/spice/tdc_core.spice
 .param trim_trial = {code}
 .param trial_bit0 = {{trim_trial - 2*floor(trim_trial/2)}}
 .param trial_bit1 = {{floor(trim_trial/2) - 2*floor(trim_trial/4)}}
@@ -44,18 +42,16 @@ RSTART start_source start {{r_source}}
 VSTOP  stop_source  0 PWL(0 0 0.5n 0 {{0.5n+t_edge}} {{vdd}})
 RSTOP  stop_source  stop  {{r_source}}
 
-XCORE vdd 0 clk start stop trim0 trim1 trim2 trim3
-+ q00 q01 q02 q03 q10 q11 q12 q13 q20 q21 q22 q23
-+ q30 q31 q32 q33 q40 q41 q42 q43 q50 q51 q52 q53 tdc_core
+.include {root}/benches/tdc_blocks.inc
 
 .control
-save xcore.s0 xcore.s5 xcore.p0 xcore.p2
+save s0 s5 p0 p2
 tran 5p 2n
 let half = {vdd}/2
-meas tran s0 when v(xcore.s0)=$&half rise=1
-meas tran s5 when v(xcore.s5)=$&half rise=1
-meas tran p0 when v(xcore.p0)=$&half rise=1
-meas tran p2 when v(xcore.p2)=$&half rise=1
+meas tran s0 when v(s0)=$&half rise=1
+meas tran s5 when v(s5)=$&half rise=1
+meas tran p0 when v(p0)=$&half rise=1
+meas tran p2 when v(p2)=$&half rise=1
 let step_ps = ((s5 - s0) - (p2 - p0))/14*1e12
 echo "trial_step_ps = $&step_ps"
 .endc
