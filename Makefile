@@ -71,16 +71,20 @@ $(BUILD)/layout/tdc_core.gds: layout/tdc_core.tcl layout/draw.tcl spice/tdc_core
 # ------------------------------------------------------------------
 # Sign-off, every configuration
 # ------------------------------------------------------------------
-# A configuration that ends in FAIL or ERROR exits non-zero; OPEN and
-# PASS exit zero.
+# The configurations run side by side, so that the small drawn blocks
+# fill the cores that the long conversion benches leave idle. Each
+# run's output is printed whole once it ends. A configuration that ends
+# in FAIL or ERROR exits non-zero; OPEN and PASS exit zero.
+
+SIGNOFF_JOBS ?= 4
 
 signoff: all
-	@status=0; \
-	for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
-	done; \
-	exit $$status
+	$(MAKE) --no-print-directory -k -j $(SIGNOFF_JOBS) $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	@mkdir -p $(BUILD)/signoff-logs
+	@status=0; signoff run signoff/$*.toml > $(BUILD)/signoff-logs/$*.log 2>&1 || status=$$?; \
+	echo "== signoff run signoff/$*.toml"; cat $(BUILD)/signoff-logs/$*.log; exit $$status
 
 # ------------------------------------------------------------------
 # Long records on the model, outside CI
