@@ -59,8 +59,14 @@ XMD3  VBN  VBN   VSS  VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.1218 
 
 * 9.6 pF, about 24 times the 0.4 pF of the twelve starving gates. One
 * 3.2 pF cap moved t1 by 0.5 ps through the droop of VBN.
-XC1   VBN  VSS  sky130_fd_pr__cap_mim_m3_1  w=40 l=40
-XC2   VBN  VSS  sky130_fd_pr__cap_mim_m3_1  w=40 l=40
-XC3   VBN  VSS  sky130_fd_pr__cap_mim_m3_1  w=40 l=40
+* Six 28.24 um squares, because the kit's generator draws at most 30 um
+* a side. By the model's area and perimeter terms they give 0.03 percent
+* more than three 40 um squares.
+XC1   VBN  VSS  sky130_fd_pr__cap_mim_m3_1  w=28.24 l=28.24
+XC2   VBN  VSS  sky130_fd_pr__cap_mim_m3_1  w=28.24 l=28.24
+XC3   VBN  VSS  sky130_fd_pr__cap_mim_m3_1  w=28.24 l=28.24
+XC4   VBN  VSS  sky130_fd_pr__cap_mim_m3_1  w=28.24 l=28.24
+XC5   VBN  VSS  sky130_fd_pr__cap_mim_m3_1  w=28.24 l=28.24
+XC6   VBN  VSS  sky130_fd_pr__cap_mim_m3_1  w=28.24 l=28.24
 
 .ends tdc_bias
