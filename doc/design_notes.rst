@@ -37,6 +37,33 @@ of the nominal current instead of 0.75 to 1.25. At tt this still moves the
 step from 23.5 ps (code 0) to 17.9 ps (code 15), about 0.4 ps a code,
 which covers the 20 ps target with margin. No change.
 
+1.4 MIM top plates left open
+----------------------------
+
+The first drawn bias showed three separate capacitor groups in LVS. The
+kit generator's metal4 top plate ends 1 um below the top edge of its
+cell, so the straps that join the six MIM units stopped short of it. The
+straps now run down onto each plate.
+
+1.5 Latch-up rule on the PMOS mirror
+------------------------------------
+
+The kit's KLayout deck found 21 errors of rule LU.3 on the first drawn
+bias, because the 24 um fingers of the PMOS mirror lay more than 15 um
+from the n-tap of the supply rail. An n-tap row under their gates, fed
+from the source columns, clears it.
+
+1.6 Resistor drawn as five segments
+-----------------------------------
+
+The 166 um resistor is drawn as five segments of 33.2 um in series with
+a dummy strip at each end. Magic extracts each segment as 33.0 um, so
+the total is 165 um (0.6 percent short, inside LVS's 1 percent), and
+with the extra contact heads the replica current at code 8 is 515.3 uA
+against 517.0 uA on the schematic at tt. The generic res_high_po kind
+has no generator of its own, so the 0.35 um variant's generator draws
+it and Magic extracts it under that name, which netgen accepts.
+
 2 Delay lines
 =============
 

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* tdc_line_start.spice  Start delay line, six stages and a dummy
+* tdc_line_start.spice  Start delay line, six stages between two dummies
 * ------------------------------------------------------------------
 
 .subckt tdc_line_start VDD VSS IN VBN S0 S1 S2 S3 S4 S5
@@ -31,6 +31,28 @@ XRN     rst   l1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0
 * The start stage is the stop stage with added load of the same kinds
 * on both of its nodes: gates (XC) and drains (XD). Fixed and starved
 * delay then grow alike, so t1/t2 stays at 4/3 over the corners.
+
+* The front dummy gives stage 0 a neighbour like every other stage. Its
+* input is held at VSS, so its switch stays off, its starved node stays
+* high and it draws no current at rest.
+
+* stage D, front dummy
+XPD     nd    VSS   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XRD     nd    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XND     nd    VSS   xd   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XBD     xd    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=6.6   L=0.5   ad=1.914  as=1.914  pd=13.78  ps=13.78
+XFPD    ad    nd    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XFND    ad    nd    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XCNPD   cnd   nd    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
+XCNND   cnd   nd    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
+XDNPD   nd    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732
+XDNND   nd    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48
+XCAPD   cad   ad    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XCAND   cad   ad    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XDAPD   ad    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XDAND   ad    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XTPD_0  td    ad    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTND_0  td    ad    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * stage 0
 XP0     n0    a0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum, XR does the reset

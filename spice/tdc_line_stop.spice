@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* tdc_line_stop.spice  Stop delay line, four stages and a dummy
+* tdc_line_stop.spice  Stop delay line, four stages between two dummies
 * ------------------------------------------------------------------
 
 .subckt tdc_line_stop VDD VSS IN VBN P0 P1 P2 P3
@@ -29,6 +29,20 @@ XRN     rst   l1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0
 * threshold mismatch into 5 to 10 percent of a stage.
 
 * Same stage as the start line, without the added loads.
+
+* The front dummy gives stage 0 a neighbour like every other stage. Its
+* input is held at VSS, so its switch stays off, its starved node stays
+* high and it draws no current at rest.
+
+* stage D, front dummy
+XPD     nd    VSS   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XRD     nd    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XND     nd    VSS   xd   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XBD     xd    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=6.6   L=0.5   ad=1.914  as=1.914  pd=13.78  ps=13.78
+XFPD    ad    nd    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XFND    ad    nd    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XTPD_0  td    ad    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTND_0  td    ad    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * stage 0
 XP0     n0    a0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum, XR does the reset
