@@ -128,11 +128,11 @@ proc span {table name} {
     return [expr {$count * [finger_pitch $table $name]}]
 }
 
-# Widest span of the named roles over every stage of both lines
-proc column_span {roles} {
+# Widest span of the named roles over every stage of the given lines
+proc column_span {roles {lines {start stop}}} {
     global schematic
     set widest 0
-    foreach which {start stop} {
+    foreach which $lines {
         foreach stage [stages $which] {
             foreach role $roles {
                 set name [string map [list @ $stage] $role]
@@ -333,7 +333,11 @@ proc held_pair {nname pname x y0} {
 # Column places in the stage
 # ------------------------------------------------------------------
 
-set spans(A) [column_span {B@ R@}]
+# The starvers' column is sized from the line being drawn alone. The
+# starvers are equal in both lines, but a start starver drawn wider (the
+# planted fault doubles one) must not push the stop line off its pitch,
+# and the start line has room on its left for it.
+set spans(A) [column_span {B@ R@} [list $line]]
 set spans(B) [column_span {N@ P@}]
 set spans(C) [column_span {FN@ FP@}]
 set spans(D) [column_span {TN@_0 TP@_0}]
@@ -354,7 +358,7 @@ set output_x $right(C)
 set shift    [expr {$output_x - $input_x - 1.525}]
 set output_y [expr {$bar_low - max($shift, 0.5)}]
 
-if {$vbn_x < $first_column} {
+if {$line eq "stop" && $vbn_x < $first_column} {
     error "stage columns need [format %.2f [expr {$first_column - $vbn_x}]] um more than the stop pitch"
 }
 foreach role {N@ P@} {

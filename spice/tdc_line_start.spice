@@ -8,17 +8,17 @@
 * Launch buffer and reset driver
 * ------------------------------------------------------------------
 
-XLP1    l1    IN    VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58    $ drives both a0 and rst
+XLP1    l1    IN    VDD  VDD  sky130_fd_pr__pfet_01v8       W=4     L=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ drives both a0 and rst, wide for the reset edge
 XLN1    l1    IN    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XLP2    a0    l1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ same edge as a fast inverter
 XLN2    a0    l1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * rst turns on every reset pull-up when IN falls. A starved node rises
 * once its own switch is off, so the reset ripples down the line and the
-* last tap is back at rest 0.73 ns after IN falls at tt (1.1 ns at
-* ss_cold).
+* last tap of the drawn line is back at rest 0.76 ns after IN falls at
+* tt (1.13 ns at ss_cold).
 XRP     rst   l1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ rises before a0 so stage 0 sees no fight
-XRN     rst   l1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XRN     rst   l1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ every XR gate and 15 fF of wire
 
 * ------------------------------------------------------------------
 * Stages
@@ -30,7 +30,9 @@ XRN     rst   l1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0
 
 * The start stage is the stop stage with added load of the same kinds
 * on both of its nodes: gates (XC) and drains (XD). Fixed and starved
-* delay then grow alike, so t1/t2 stays at 4/3 over the corners.
+* delay then grow alike, so t1/t2 stays at 4/3 over the corners. The
+* loads were set on the extracted lines, where the metal3 feeds of the
+* load strip add about 2.4 fF on n and 3.6 fF on a.
 
 * The front dummy gives stage 0 a neighbour like every other stage. Its
 * input is held at VSS, so its switch stays off, its starved node stays
@@ -38,10 +40,10 @@ XRN     rst   l1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0
 
 * stage D, front dummy
 XPD     nd    VSS   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XRD     nd    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XND     nd    VSS   xd   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XBD     xd    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=6.6   L=0.5   ad=1.914  as=1.914  pd=13.78  ps=13.78
-XFPD    ad    nd    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XRD     nd    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XND     nd    VSS   xd   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XBD     xd    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=12    L=0.5   ad=3.48   as=3.48   pd=24.58  ps=24.58
+XFPD    ad    nd    VDD  VDD  sky130_fd_pr__pfet_01v8       W=10.5  L=0.15  ad=3.045  as=3.045  pd=21.58  ps=21.58
 XFND    ad    nd    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XCNPD   cnd   nd    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
 XCNND   cnd   nd    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
@@ -51,35 +53,35 @@ XCAPD   cad   ad    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0
 XCAND   cad   ad    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
 XDAPD   ad    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XDAND   ad    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XTPD_0  td    ad    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTPD_0  td    ad    VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTND_0  td    ad    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * stage 0
 XP0     n0    a0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum, XR does the reset
-XR0     n0    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58    $ outdrives the starver once a falls
-XN0     n0    a0    x0   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58    $ low-Vt switch above the starver
-XB0     x0    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=6.6   L=0.5   ad=1.914  as=1.914  pd=13.78  ps=13.78   $ sets the stage current, sigma(VT) 2 mV
-XFP0    a1    n0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ strong pull-up keeps the fixed delay short
+XR0     n0    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ outdrives the starver once a falls, and sets the reset ripple
+XN0     n0    a0    x0   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ low-Vt switch above the starver
+XB0     x0    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=12    L=0.5   ad=3.48   as=3.48   pd=24.58  ps=24.58   $ sets the stage current, large for matching
+XFP0    a1    n0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=10.5  L=0.15  ad=3.045  as=3.045  pd=21.58  ps=21.58   $ strong pull-up keeps the fixed delay short
 XFN0    a1    n0    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ trip near VDD/2, wide for matching
-XCNP0   cn0   n0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18    $ 0.3 of the fast inverter
+XCNP0   cn0   n0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18    $ gate load on n
 XCNN0   cn0   n0    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
-XDNP0   n0    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732   $ 0.3 of the XR and XP drains
-XDNN0   n0    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48    $ 0.3 of the XN drain
-XCAP0   ca0   a1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58    $ 0.5 of the tap input
+XDNP0   n0    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732   $ drain load on n
+XDNN0   n0    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48    
+XCAP0   ca0   a1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58    $ gate load on a
 XCAN0   ca0   a1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XDAP0   a1    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ 0.5 of the XFP and XFN drains
+XDAP0   a1    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ drain load on a
 XDAN0   a1    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XTP0_0  t0    a1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ reset edge only
+XTP0_0  t0    a1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58    $ reset edge only
 XTN0_0  t0    a1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ sets the tap edge, wide for matching
 XTP0_1  S0    t0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ 4 arbiters plus wire
-XTN0_1  S0    t0    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58    $ reset edge only
+XTN0_1  S0    t0    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ reset edge only
 
 * stage 1
 XP1     n1    a1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XR1     n1    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XN1     n1    a1    x1   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XB1     x1    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=6.6   L=0.5   ad=1.914  as=1.914  pd=13.78  ps=13.78
-XFP1    a2    n1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XR1     n1    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XN1     n1    a1    x1   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XB1     x1    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=12    L=0.5   ad=3.48   as=3.48   pd=24.58  ps=24.58
+XFP1    a2    n1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=10.5  L=0.15  ad=3.045  as=3.045  pd=21.58  ps=21.58
 XFN1    a2    n1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XCNP1   cn1   n1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
 XCNN1   cn1   n1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
@@ -89,17 +91,17 @@ XCAP1   ca1   a2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0
 XCAN1   ca1   a2    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
 XDAP1   a2    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XDAN1   a2    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XTP1_0  t1    a2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTP1_0  t1    a2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTN1_0  t1    a2    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XTP1_1  S1    t1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XTN1_1  S1    t1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XTN1_1  S1    t1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * stage 2
 XP2     n2    a2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XR2     n2    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XN2     n2    a2    x2   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XB2     x2    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=6.6   L=0.5   ad=1.914  as=1.914  pd=13.78  ps=13.78
-XFP2    a3    n2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XR2     n2    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XN2     n2    a2    x2   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XB2     x2    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=12    L=0.5   ad=3.48   as=3.48   pd=24.58  ps=24.58
+XFP2    a3    n2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=10.5  L=0.15  ad=3.045  as=3.045  pd=21.58  ps=21.58
 XFN2    a3    n2    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XCNP2   cn2   n2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
 XCNN2   cn2   n2    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
@@ -109,17 +111,17 @@ XCAP2   ca2   a3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0
 XCAN2   ca2   a3    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
 XDAP2   a3    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XDAN2   a3    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XTP2_0  t2    a3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTP2_0  t2    a3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTN2_0  t2    a3    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XTP2_1  S2    t2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XTN2_1  S2    t2    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XTN2_1  S2    t2    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * stage 3
 XP3     n3    a3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XR3     n3    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XN3     n3    a3    x3   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XB3     x3    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=6.6   L=0.5   ad=1.914  as=1.914  pd=13.78  ps=13.78
-XFP3    a4    n3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XR3     n3    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XN3     n3    a3    x3   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XB3     x3    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=12    L=0.5   ad=3.48   as=3.48   pd=24.58  ps=24.58
+XFP3    a4    n3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=10.5  L=0.15  ad=3.045  as=3.045  pd=21.58  ps=21.58
 XFN3    a4    n3    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XCNP3   cn3   n3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
 XCNN3   cn3   n3    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
@@ -129,17 +131,17 @@ XCAP3   ca3   a4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0
 XCAN3   ca3   a4    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
 XDAP3   a4    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XDAN3   a4    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XTP3_0  t3    a4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTP3_0  t3    a4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTN3_0  t3    a4    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XTP3_1  S3    t3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XTN3_1  S3    t3    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XTN3_1  S3    t3    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * stage 4
 XP4     n4    a4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XR4     n4    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XN4     n4    a4    x4   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XB4     x4    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=6.6   L=0.5   ad=1.914  as=1.914  pd=13.78  ps=13.78
-XFP4    a5    n4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XR4     n4    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XN4     n4    a4    x4   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XB4     x4    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=12    L=0.5   ad=3.48   as=3.48   pd=24.58  ps=24.58
+XFP4    a5    n4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=10.5  L=0.15  ad=3.045  as=3.045  pd=21.58  ps=21.58
 XFN4    a5    n4    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XCNP4   cn4   n4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
 XCNN4   cn4   n4    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
@@ -149,17 +151,17 @@ XCAP4   ca4   a5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0
 XCAN4   ca4   a5    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
 XDAP4   a5    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XDAN4   a5    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XTP4_0  t4    a5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTP4_0  t4    a5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTN4_0  t4    a5    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XTP4_1  S4    t4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XTN4_1  S4    t4    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XTN4_1  S4    t4    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * stage 5
 XP5     n5    a5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XR5     n5    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XN5     n5    a5    x5   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XB5     x5    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=6.6   L=0.5   ad=1.914  as=1.914  pd=13.78  ps=13.78
-XFP5    a6    n5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XR5     n5    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XN5     n5    a5    x5   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XB5     x5    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=12    L=0.5   ad=3.48   as=3.48   pd=24.58  ps=24.58
+XFP5    a6    n5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=10.5  L=0.15  ad=3.045  as=3.045  pd=21.58  ps=21.58
 XFN5    a6    n5    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XCNP5   cn5   n5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
 XCNN5   cn5   n5    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
@@ -169,17 +171,17 @@ XCAP5   ca5   a6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0
 XCAN5   ca5   a6    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
 XDAP5   a6    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XDAN5   a6    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XTP5_0  t5    a6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTP5_0  t5    a6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTN5_0  t5    a6    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XTP5_1  S5    t5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XTN5_1  S5    t5    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XTN5_1  S5    t5    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * stage 6, dummy
 XP6     n6    a6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XR6     n6    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XN6     n6    a6    x6   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XB6     x6    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=6.6   L=0.5   ad=1.914  as=1.914  pd=13.78  ps=13.78
-XFP6    a7    n6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XR6     n6    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XN6     n6    a6    x6   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XB6     x6    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=12    L=0.5   ad=3.48   as=3.48   pd=24.58  ps=24.58
+XFP6    a7    n6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=10.5  L=0.15  ad=3.045  as=3.045  pd=21.58  ps=21.58
 XFN6    a7    n6    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XCNP6   cn6   n6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
 XCNN6   cn6   n6    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
@@ -189,7 +191,7 @@ XCAP6   ca6   a7    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0
 XCAN6   ca6   a7    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
 XDAP6   a7    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XDAN6   a7    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XTP6_0  t6    a7    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XTP6_0  t6    a7    VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTN6_0  t6    a7    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 .ends tdc_line_start
