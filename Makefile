@@ -38,7 +38,7 @@ test: all $(BUILD)/tdc_ctrl_tb.vvp
 # patched schematic (a planted fault) redraws the block.
 
 MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := tdc_grid tdc_bias tdc_line_start tdc_line_stop
+LAYOUT_CELLS := tdc_grid tdc_bias tdc_line_start tdc_line_stop tdc_arm tdc_core
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
 # $(1) is the cell, $(2) its script; the script finds the cell in CELL

@@ -200,6 +200,60 @@ now acts on the starved third of each stage only, so it moves the step
 at tt from 21.4 ps (code 0) to 19.6 ps (code 15), and the code nearest
 20 ps became 10.
 
+2.10 Drawn lines slower than their schematic
+--------------------------------------------
+
+The first extraction of the drawn lines, with the schematic's sizes,
+gave t1 = 115.2 ps and t2 = 79.1 ps at tt (lines bench, code 10) against
+80.1 and 60.3 ps on the schematic, so t1/t2 was 9.3 percent off 4/3 and
+the step 36 ps. Each fast node carries 4.9 fF of wire in the stop line
+and 8.5 fF in the start line, each starved node 2.2 and 4.6 fF, and rst
+about 15 fF. The hop from each fast node to the next stage is 13.4 um in
+both lines, and the metal3 feeds of the start line's load strip add the
+difference. A wider starver alone bought little (W = 9.6 um gave 72.7
+ps), because the switch in series with it and the fast inverter carry
+most of the delay. The fix was a switch of 3 um, a fast inverter with a
+10.5 um pull-up, and starvers of 12 um, which give t2 = 58.8 ps at code
+10 and leave the start line's added loads at their schematic sizes for
+t1/t2 within 0.4 percent. Starvers of 14 um were slower again, because
+their fifth finger widened every stage and lengthened the hops.
+
+2.11 Slow reset of the drawn lines
+----------------------------------
+
+With the drawn lines the last tap fell 1.31 ns after START at ss, 1.62
+V, 85 C, and at -20 C it had not fallen 1.4 ns after START, because the
+reset ripples through every stage and the first tap's reset edge alone
+took 0.65 ns. A 1.5 um fast-inverter pull-down, tried first to cut the
+load on the starved node, made it slower still. The reset pull-ups are
+now 3 um, the tap buffers' reset devices twice their former width, and
+the launch buffer's 4 um pull-up and the 6 um rst driver give a faster
+reset edge. The last tap now falls 0.76 ns after START at tt and 1.13
+ns at ss_cold.
+
+2.12 Planted starver that did not fit the stop pitch
+----------------------------------------------------
+
+The stage columns were sized from the widest device of both lines, so
+the planted fault's 24 um starver widened the stop line's stages as well,
+and the script stopped with the stop stage 0.4 um wider than the 14.95
+um column pitch. The starvers' column is now sized from the line being
+drawn. The starvers are equal in both lines, so the nominal arrangement
+is unchanged, and the start line has room on its left for a wider one.
+
+2.13 Layout faults of the first drawn lines
+-------------------------------------------
+
+The first drawn lines met four layout faults. A 0.576 um device gave a
+finger that was not a multiple of 10 nm, whose contacts fell off the
+grid and split a starved node in LVS, so every finger is now a multiple
+of 10 nm. The gate ties of the load strip's pairs came within 0.01 um of
+a finger, and now sit under a poly fill of the contact's height. The
+via1 pads of the start line's supply straps were too close, and each
+crossing now has one via1 rectangle. With a doubled pull-up or tap
+input, metal1 and metal2 came too close near the output pin, which now
+uses narrow via pads.
+
 3 Arbiter grid
 ==============
 

@@ -316,7 +316,7 @@ proc arbiter {} {
     # The short line of the bottom row goes outermost, next to the ARM
     # column of the cell beside, which would otherwise load a long line.
     for {set i 0} {$i < 6} {incr i} {
-        set region(Q$i) [at 1 [expr {$first_output + (5 - $i) * $wire_pitch}]]
+        set region(Q$i) [at 1 [expr {$first_output + $i * $wire_pitch}]]
     }
     mirror m1 1 4.735 [expr {$cross_low - 0.13}] [expr {$first_output + 5 * $wire_pitch + 0.16}] [expr {$cross_low + 0.13}]
 
@@ -397,9 +397,9 @@ proc grid {arbiter_width dummy_width} {
     set top [expr {($rows - 1) * $pitch + $level(top)}]
     set trunk [expr {$top + 1.2}]
 
-    # arbiters and dummies
+    # arbiters and dummies, row 0 at the top where both lines begin
     for {set i 0} {$i < $rows} {incr i} {
-        set y [expr {$i * $pitch}]
+        set y [expr {($rows - 1 - $i) * $pitch}]
         set places [list [list tdc_dummy 0 L$i]]
         for {set j 0} {$j < $columns} {incr j} {
             lappend places [list tdc_arbiter [expr {$dummy_width + $j * $arbiter_width}] A$i$j]

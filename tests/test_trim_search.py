@@ -11,25 +11,28 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import trim_search  # noqa: E402
 
 
+TARGET = trim_search.TARGET_PS
+
+
 def test_nearest_code_on_a_falling_step():
-    code, tried = trim_search.bisect(lambda c: 24.9 - 0.4 * c)
+    code, tried = trim_search.bisect(lambda c: TARGET + 4.9 - 0.4 * c)
     assert code == 12
     assert len(tried) <= 6
 
 
 def test_nearest_code_when_the_crossing_is_nearer_the_higher_code():
-    code, _ = trim_search.bisect(lambda c: 25.3 - 0.4 * c)
+    code, _ = trim_search.bisect(lambda c: TARGET + 5.3 - 0.4 * c)
     assert code == 13
 
 
 def test_a_factor_of_two_in_the_step_moves_the_code():
-    code, _ = trim_search.bisect(lambda c: 2 * (24.9 - 0.4 * c))
+    code, _ = trim_search.bisect(lambda c: 2 * (TARGET + 4.9 - 0.4 * c))
     assert code == 15
 
 
 def test_ends_of_the_range():
-    assert trim_search.bisect(lambda c: 30.0 - 0.1 * c)[0] == 15
-    assert trim_search.bisect(lambda c: 19.0 - 0.1 * c)[0] == 0
+    assert trim_search.bisect(lambda c: TARGET + 10.0 - 0.1 * c)[0] == 15
+    assert trim_search.bisect(lambda c: TARGET - 1.0 - 0.1 * c)[0] == 0
 
 
 def test_step_is_read_from_the_log():
