@@ -18,22 +18,25 @@ XGRID  vdd 0 arm s0 s1 s2 s3 s4 s5 p0 p1 p2 p3
 * ------------------------------------------------------------------
 * Top-level wires
 * ------------------------------------------------------------------
-* From each tap buffer and the ARM buffer to the grid's edge (about
-* 15 um at 0.2 fF/um), VBN along both lines, and the inputs from their
-* pins.
+* The wires that the assembled core draws between its blocks: the tap
+* bridges, VBN from the bias to both lines, and the inputs from their
+* pins. Each value is the drawn wire's capacitance, taken as the
+* assembled core's extraction less its blocks' own (layout/tdc_core.tcl).
+* ARM needs none, because the ARM buffer's output meets the grid's spine
+* directly.
 
 *          net    ground  value
-CWIRE_S0   s0     0       3f
-CWIRE_S1   s1     0       3f
-CWIRE_S2   s2     0       3f
-CWIRE_S3   s3     0       3f
-CWIRE_S4   s4     0       3f
-CWIRE_S5   s5     0       3f
-CWIRE_P0   p0     0       3f
-CWIRE_P1   p1     0       3f
-CWIRE_P2   p2     0       3f
-CWIRE_P3   p3     0       3f
-CWIRE_ARM  arm    0       3f
-CWIRE_VBN  vbn    0       20f
-CWIRE_STA  start  0       5f
-CWIRE_STO  stop   0       5f
+CWIRE_S0   s0     0       0.31f
+CWIRE_S1   s1     0       0.31f
+CWIRE_S2   s2     0       0.31f
+CWIRE_S3   s3     0       0.31f
+CWIRE_S4   s4     0       0.31f
+CWIRE_S5   s5     0       0.29f
+CWIRE_P0   p0     0       0.99f
+CWIRE_P1   p1     0       1.23f
+CWIRE_P2   p2     0       0.83f
+CWIRE_P3   p3     0       0.75f
+CWIRE_VBN  vbn    0       23.4f
+CWIRE_STA  start  0       3.38f
+CWIRE_STO  stop   0       3.19f
+CWIRE_CLK  clk    0       2.88f

@@ -30,12 +30,12 @@ XMIP1 rst  outp VDD  VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.36
 XMIP2 rst  outp VSS  VSS sky130_fd_pr__nfet_01v8 W=0.63 L=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
 * set-reset latch
-XLP1  lp   set  VDD  VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ stacked pair, twice the NMOS
-XLP2  qp   qs   lp   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XLP1  lp   set  VDD  VDD sky130_fd_pr__pfet_01v8 W=2.8  L=0.15 ad=0.812  as=0.812  pd=6.18 ps=6.18  $ stacked pair, wide for the falling Q
+XLP2  qp   qs   lp   VDD sky130_fd_pr__pfet_01v8 W=2.8  L=0.15 ad=0.812  as=0.812  pd=6.18 ps=6.18
 XLP3  qp   set  VSS  VSS sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ drives the output buffer's gates
 XLP4  qp   qs   VSS  VSS sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-XLS1  ls   rst  VDD  VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XLS2  qs   qp   ls   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XLS1  ls   rst  VDD  VDD sky130_fd_pr__pfet_01v8 W=2.8  L=0.15 ad=0.812  as=0.812  pd=6.18 ps=6.18
+XLS2  qs   qp   ls   VDD sky130_fd_pr__pfet_01v8 W=2.8  L=0.15 ad=0.812  as=0.812  pd=6.18 ps=6.18
 XLS3  qs   rst  VSS  VSS sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XLS4  qs   qp   VSS  VSS sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 

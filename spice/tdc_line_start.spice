@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------
 
 XLP1    l1    IN    VDD  VDD  sky130_fd_pr__pfet_01v8       W=4     L=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ drives both a0 and rst, wide for the reset edge
-XLN1    l1    IN    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XLN1    l1    IN    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ launch edge, S5 is due before ARM falls
 XLP2    a0    l1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ same edge as a fast inverter
 XLN2    a0    l1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
@@ -66,7 +66,7 @@ XFN0    a1    n0    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0
 XCNP0   cn0   n0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18    $ gate load on n
 XCNN0   cn0   n0    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
 XDNP0   n0    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732   $ drain load on n
-XDNN0   n0    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48    
+XDNN0   n0    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48
 XCAP0   ca0   a1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58    $ gate load on a
 XCAN0   ca0   a1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
 XDAP0   a1    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ drain load on a

@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------
 
 XLP1    l1    IN    VDD  VDD  sky130_fd_pr__pfet_01v8       W=4     L=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ drives both a0 and rst, wide for the reset edge
-XLN1    l1    IN    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XLN1    l1    IN    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ launch edge, S5 is due before ARM falls
 XLP2    a0    l1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ same edge as a fast inverter
 XLN2    a0    l1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
