@@ -73,7 +73,9 @@ $(BUILD)/layout/tdc_core.gds: layout/tdc_core.tcl layout/draw.tcl spice/tdc_core
 # ------------------------------------------------------------------
 # The configurations run side by side, so that the small drawn blocks
 # fill the cores that the long conversion benches leave idle. Each
-# run's output is printed whole once it ends. A configuration that ends
+# run's output is printed whole once it ends. The runs must not inherit
+# this make's job server, because the OpenROAD flow's own make then
+# runs its steps out of order. A configuration that ends
 # in FAIL or ERROR exits non-zero; OPEN and PASS exit zero.
 
 SIGNOFF_JOBS ?= 4
@@ -83,7 +85,7 @@ signoff: all
 
 signoff-%:
 	@mkdir -p $(BUILD)/signoff-logs
-	@status=0; signoff run signoff/$*.toml > $(BUILD)/signoff-logs/$*.log 2>&1 || status=$$?; \
+	@status=0; env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml > $(BUILD)/signoff-logs/$*.log 2>&1 || status=$$?; \
 	echo "== signoff run signoff/$*.toml"; cat $(BUILD)/signoff-logs/$*.log; exit $$status
 
 # ------------------------------------------------------------------

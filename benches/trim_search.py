@@ -1,9 +1,14 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# trim_search.py  Trim code for a 20 ps step at typical
+# trim_search.py  Trim code for the step at typical
 # ------------------------------------------------------------------
-"""Finds the trim code whose step lies nearest 20 ps and compares it with
-the held code in drivane.inc.
+"""Finds the trim code whose step lies nearest the target and compares it
+with the held code in drivane.inc.
+
+The target lies inside 20 ps within 5 percent but below 20 ps, because the
+step at ss_cold is about 1.36 times and at ff, -20 C about 0.76 times the
+step at tt, so a lower step at tt leaves more room below 28 ps for the slow
+corner and its mismatch spread, and still keeps 0.6 ps above 19 ps at tt.
 
 The step is the one that the transfer bench reports, (T15 - T1)/14, taken
 from the tap delays of one conversion: T15 - T1 = (S5 - S0) - (P2 - P0).
@@ -17,7 +22,7 @@ import re
 import subprocess
 import sys
 
-TARGET_PS = 20.0
+TARGET_PS = 19.6
 CODES = 16
 
 DECK = """Drivane trim search

@@ -373,6 +373,41 @@ rows' widths. The script now reads each device's type, W and L from
 spice/tdc_arbiter.spice, the schematic that LVS compares against, and
 stops with an error when a device it draws is missing there.
 
+3.7 Falling decision late in the window
+---------------------------------------
+
+The core bench (signoff/tdc_core.toml) converts twice with START at the
+late end of its window, 0.1 LSB above and then below T15, so that Q52
+first rises and then falls. On the first extracted core Q52 fell 123 ps
+after CLK fell at ss_cold, where the transfer bench had never asked the
+latch to fall at that threshold. A Q that falls goes through two gates
+of the set-reset latch, and the second is a stack of two 1.68 um PMOS.
+The stack is now 2.8 um, and the launch pull-down of both lines 3 um
+instead of 1 um, which brings S5 89 ps earlier at ss_cold. Q52 then
+settles 121 ps (rising) and 14 ps (falling) before CLK falls, still
+short of the 150 ps budget. Tap output inverters 1.5 times wider and
+latch pull-downs twice as wide were tried and not kept (146 and 161 ps
+rising, 10 and 6 ps falling). S5 arrives 0.84 ns after START at
+ss_cold and a decision 2 ps from its threshold takes 0.45 to 0.55 ns,
+so 150 ps on both edges would need START's window to end near 0.85 ns
+instead of 1.0 ns. That is a change of the conversion timing and is
+left to the plan's review. The row stays open with its attempts.
+
+3.8 Assembly faults of the drawn core
+-------------------------------------
+
+The first assembled core met four faults. Magic's rule nwell.2a failed
+in tdc_arm on a notch between the generator's well and the block's,
+so the block's well now starts 0.6 um below the PMOS. The start line's
+VDD strap and the grid's VSS strap, both flush with their block's edge,
+were shorted, and now have a 0.3 um gap. Via squares drawn smaller than
+the via's minimum were written with no cut, which left VDD open; only
+LVS on VDD showed it, because VSS also joins through the substrate, and
+the core now uses the single-cut procedures of layout/draw.tcl. The
+blocks' generator cells share names, so reading one block's GDS after
+another overwrote cells, and each block's cells are now renamed as it
+is read.
+
 4 Benches
 =========
 
@@ -509,6 +544,13 @@ counted them over all 15 thresholds instead of each one. At ss_cold the
 model lies about 2 ps below the transistors at eight thresholds, so the
 ninth move stopped the run at k = 10. The limit now holds for each
 threshold, and the total is only reported.
+
+4.13 Comparison read as redirection
+-----------------------------------
+
+In an ngspice control block, ``let x = a > b`` writes the value of a to a
+file named b instead of comparing. The core bench compares only inside
+``if``. The ``vector(n)`` trap of note 4.3 was met there again.
 
 5 Crossed corners
 =================
