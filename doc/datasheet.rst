@@ -52,7 +52,9 @@ The blocks and their main signals are shown in the following diagram.
                                  +--------------------------+              +----------+  valid
 
 The core is built from the blocks in the following table. Each analog
-block is a hand-written ngspice subcircuit under ``spice/``.
+block is a hand-written ngspice subcircuit under ``spice/`` and is drawn
+by a Magic script under ``layout/`` from the kit's device generators,
+with every device's size read from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -61,52 +63,105 @@ block is a hand-written ngspice subcircuit under ``spice/``.
    * - Block
      - Function
    * - tdc_bias
-     - (VDD - VGS)/R from a 166 um sky130_fd_pr__res_high_po resistor into
-       a low-Vt diode, 24 fixed and 1, 2, 4 and 8 trimmed mirror units,
-       and four separate 0.42/0.15 um VBN diodes, with 9.6 pF of MIM
-       decoupling on VBN.
+     - (VDD - VGS)/R from a 166 um sky130_fd_pr__res_high_po resistor (five
+       segments in series) into a low-Vt diode, 24 fixed and 1, 2, 4 and 8
+       trimmed mirror units of W = 8 um, L = 2 um interleaved with the
+       diode's eight units, and four separate 0.42/0.15 um VBN diodes,
+       with six 28.24 um MIM units (9.6 pF) on VBN.
    * - tdc_line_start
-     - Launch buffer, six starved stages and a dummy stage, and a reset
-       pull-up on every starved node driven when IN falls. A stage is a
-       low-Vt switch above a 6.6/0.5 um starving device, a 6/3 um fast
-       inverter, and a two-inverter tap buffer fed from the fast node.
-       Scaled copies of each node's gate and drain loads give the stage
-       4/3 of the stop stage's delay.
+     - Launch buffer, six starved stages between two dummy stages, and a
+       reset pull-up on every starved node driven when IN falls. A stage
+       is a 3 um low-Vt switch above a 12/0.5 um starving device, a
+       10.5/3 um fast inverter, and a two-inverter tap buffer fed from the
+       fast node. Gate and drain loads on both nodes, in a strip beside
+       the stage, give it 4/3 of the stop stage's delay.
    * - tdc_line_stop
      - The same launch buffer and stage without the added loads, four
-       stages and a dummy stage, with tap buffers sized for six arbiters.
+       stages between two dummy stages, with tap buffers sized for six
+       arbiters.
    * - tdc_arm
      - Two-stage tapered buffer from CLK to the 24 arbiter tails and
        precharge gates.
    * - tdc_grid
      - 24 StrongARM-type arbiters (tdc_arbiter), each followed by an
-       inverter on each decision node and a NOR set-reset latch that holds
-       Q through the precharge, and an output buffer for the column line.
-       Drawn in Magic (layout/tdc_grid.tcl) and checked by DRC and LVS in
-       its own configuration.
-   * - tdc_front
-     - Bias, both lines and the ARM buffer with the estimated wires from
-       them to the grid's edge.
+       inverter on each decision node and a NOR set-reset latch that
+       holds Q through the precharge, and an output buffer for the column
+       line.
    * - tdc_core
-     - Top level of the analog core, tdc_front and tdc_grid.
+     - Top level of the analog core, the five blocks' instances only.
    * - tdc_ctrl
      - Bubble-correcting encoder and conversion registers (SystemVerilog).
 
-The arbiter grid is drawn by a Magic script from the kit's device
-generators, as a 6 by 4 array of one arbiter cell in one orientation
-with a dummy cell at each end of every row. Each start tap runs along
-its row on metal4, each stop tap down its column on metal3, ARM reaches
-every tail from a spine over the top row, and the Q outputs leave on the
-bottom edge. The grid measures 66.8 by 74.2 um (4957 um^2 from LVS), and
-is shown in the following figure, drawn by ``doc/plot_layout.py`` from
-the GDS that ``make layout`` builds.
+The blocks are assembled by abutment (``layout/tdc_core.tcl``), and only
+straight top-level wires join them. The start line runs down the grid's
+left edge with one stage at each row's pitch, and the stop line along
+its top edge with one stage at each column's pitch, so that every tap
+meets its row or column through a bridge of a few microns. Both lines
+begin at the top-left corner, where START and STOP enter on wires of
+equal length, and the grid's rows are numbered from the top so that S0
+is there too. The ARM buffer sits between the stop line and the grid at
+the ARM spine, and the bias lies to the left of the start line with VBN
+brought to both lines. The Q outputs leave on the bottom edge. The core
+measures 239.6 by 116.42 um, and is shown in the following figure.
+
+.. figure:: tdc_core_layout.png
+   :width: 90%
+
+   The drawn core (layout, drawn by doc/plot_layout.py from the GDS that
+   make layout builds on commit 5954481): the bias on the left, the
+   start line, the arbiter grid, and the stop line and ARM buffer above
+   it.
+
+The arbiter grid is a 6 by 4 array of one arbiter cell in one
+orientation with a dummy cell at each end of every row. Each start tap
+runs along its row on metal4, each stop tap down its column on metal3,
+ARM reaches every tail from a spine over the top row, and the Q outputs
+leave on the bottom edge. It is shown alone in the following figure.
 
 .. figure:: tdc_grid_layout.png
-   :width: 70%
+   :width: 60%
 
-   The drawn arbiter grid (layout, drawn by doc/plot_layout.py from the
-   GDS that make layout builds from layout/tdc_grid.tcl of commit
-   fe5f2a5).
+   The drawn arbiter grid, row 0 at the top (layout, drawn by
+   doc/plot_layout.py from the GDS that make layout builds on commit
+   5954481).
+
+Each drawn block is signed off in a configuration of its own, with zero
+DRC errors in the kit's KLayout deck and in Magic, an LVS match and one
+row simulated on its extraction, as given in the following table (CI
+run of commit 5954481).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 36 30
+
+   * - Block
+     - Configuration
+     - Row on the extracted block
+     - Verdict
+   * - tdc_bias
+     - tdc_bias.toml
+     - bias_trim_monotonic
+     - SIGNOFF PASS
+   * - tdc_line_start
+     - tdc_line_start.toml
+     - line_start_spacing
+     - SIGNOFF PASS
+   * - tdc_line_stop
+     - tdc_line_stop.toml
+     - line_stop_spacing
+     - SIGNOFF PASS
+   * - tdc_arm
+     - tdc_arm.toml
+     - arm_delay
+     - SIGNOFF PASS
+   * - tdc_grid
+     - tdc_grid.toml
+     - grid_decision
+     - SIGNOFF PASS
+   * - tdc_core
+     - tdc_core.toml
+     - decision_margin
+     - SIGNOFF OPEN (row out of reach, section 5)
 
 3 Pins
 ======
@@ -250,11 +305,11 @@ Every locked row of the specification is given in the following table,
 with its conditions, its limit, and its least, typical and greatest
 figure over the three corners tt (1.8 V, 25 C), ss_cold (1.62 V, -20 C,
 resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The trim
-is held at code 10 everywhere. A figure in parentheses is printed at a
+is held at code 11 everywhere. A figure in parentheses is printed at a
 corner where the row does not apply. Every figure is from the sign-off
-run that .ci/run made on a clean clone of commit 2ec9952. Extracted
-means the arbiter grid extracted from its layout with the bias, lines
-and ARM buffer as schematics with junction areas and estimated wires.
+run that .ci/run made on a clean clone of commit 5954481. Extracted
+means every analog block extracted from its own layout, with the drawn
+top-level wires of the assembled core as loads.
 
 .. list-table::
    :header-rows: 1
@@ -277,37 +332,37 @@ and ARM buffer as schematics with junction areas and estimated wires.
    * - step
      - (T15 - T1)/14, each corner
      - 13 to 28 ps
-     - 16.21 (ff_hot)
-     - 19.90
-     - 26.80 (ss_cold)
+     - 15.60 (ff_hot)
+     - 19.56
+     - 26.70 (ss_cold)
      - extracted
    * - step_trimmed
      - tt
      - 19 to 21 ps
      -
-     - 19.90
+     - 19.56
      -
      - extracted
    * - dnl
      - tt, end-point line
      - +-0.5 LSB
      - (-0.12, ff_hot)
-     - -0.10, +0.12
-     - (+0.13, ff_hot)
+     - -0.04, +0.05
+     - (+0.12, ff_hot)
      - extracted
    * - inl
      - tt, end-point line
      - +-1 LSB
-     - (-0.03)
-     - -0.03, +0.12
-     - (+0.14, ff_hot)
+     - (0.00)
+     - -0.01, +0.08
+     - (+0.15, ss_cold)
      - extracted
    * - dnl_slow_cold (stretch)
      - ss_cold
      - +-0.3 LSB
-     - -0.05
+     - -0.10
      -
-     - +0.08
+     - +0.09
      - extracted
    * - missing_codes
      - ss_cold, 20 mismatch samples
@@ -319,29 +374,29 @@ and ARM buffer as schematics with junction areas and estimated wires.
    * - valid_time
      - Q settled after STOP plus B_enc, each corner
      - 3.5 ns
-     - 2.09 (ff_hot)
-     - 2.24
-     - 2.55 (ss_cold)
+     - 2.05 (ff_hot)
+     - 2.18
+     - 2.46 (ss_cold)
      - extracted
    * - reset
      - margin before the next START, each corner
      - 0 ps or more
-     - 143 (ss_cold)
-     - 529
-     - 698 (ff_hot)
+     - 142 (ss_cold)
+     - 517
+     - 676 (ff_hot)
      - extracted
    * - power
      - analog blocks at 200 MS/s, tt
      - 3 mW
-     - (1.70, ss_cold)
-     - 2.24
-     - (2.99, ff_hot)
+     - (2.23, ss_cold)
+     - 2.91
+     - (3.80, ff_hot)
      - extracted
    * - model
      - largest model threshold error, each corner
      - 0.5 LSB
-     - 0.050 (tt)
-     - 0.050
+     - 0.051 (tt)
+     - 0.051
      - 0.112 (ss_cold)
      - model against extracted
    * - logic_bench
@@ -380,12 +435,18 @@ and ARM buffer as schematics with junction areas and estimated wires.
      -
      - routed logic
 
-The step at ss_cold lies 1.20 ps inside its limit. The own row that asks
-for 1.5 ps of margin at every corner and both temperature ends is not
-met (27.45 ps at ss, 1.62 V, 85 C from the lines bench), and it is open
-with three recorded attempts in ``signoff/pending`` (design note 2.9).
-The last Q settles at least 190 ps before CLK falls at its
-2.4 ns minimum high time (ss_cold, START late in its window).
+The step at ss_cold lies 1.30 ps inside its limit, and the step at tt
+0.56 ps above 19 ps, because the trim target is 19.6 ps (section 7). The
+own row that asks for 1.5 ps of margin at every corner and both
+temperature ends is not met (27.09 ps at ss, 1.62 V, 85 C from the lines
+bench), and it is open with three recorded attempts in
+``signoff/pending`` (design note 2.9). The power at tt lies 0.09 mW
+inside its limit. The last Q settles at least 216 ps before CLK falls at
+its 2.4 ns minimum high time in the transfer bench (ss_cold, START late
+in its window). The core bench, which also asks Q52 to fall at 0.1 LSB
+below T15 with START late, finds only 20 ps at ss_cold (131 ps for the
+rising Q), and the own row is open with three recorded attempts (design
+note 3.7).
 
 6 Transfer and linearity
 ========================
@@ -393,7 +454,7 @@ The last Q settles at least 190 ps before CLK falls at its
 6.1 Transistors
 ---------------
 
-The transfer bench bisects each threshold to 1 ps on the extracted grid
+The transfer bench bisects each threshold to 1 ps on the extracted blocks
 from short conversions that start in precharge, and then runs 18
 conversions back to back at 200 MS/s. DNL and INL come from the sorted
 thresholds with an end-point line. The figures at each corner are given
@@ -408,21 +469,21 @@ in the following table, from the same sign-off run as section 5.
      - ss_cold
      - ff_hot
    * - Step (ps)
-     - 19.90
-     - 26.80
-     - 16.21
+     - 19.56
+     - 26.70
+     - 15.60
    * - DNL, least and greatest (LSB)
-     - -0.10, +0.12
-     - -0.05, +0.08
-     - -0.12, +0.13
+     - -0.04, +0.05
+     - -0.10, +0.09
+     - -0.12, +0.12
    * - INL, least and greatest (LSB)
-     - -0.03, +0.12
-     - -0.03, +0.09
-     - -0.03, +0.14
+     - -0.01, +0.08
+     - 0.00, +0.15
+     - 0.00, +0.14
    * - Common threshold offset (LSB)
-     - -0.15
-     - -0.13
-     - -0.14
+     - -0.10
+     - -0.09
+     - -0.03
 
 6.2 Model records
 -----------------
@@ -430,8 +491,12 @@ in the following table, from the same sign-off run as section 5.
 The full transfer is recorded on the timed model, whose parameters come
 from the block runs at each corner (section 9), with a sweep of the
 interval in 0.1 ps steps through tdc_ctrl. ``make record-transfer`` runs
-it outside CI. The code against the interval at the three corners is
-shown in the following figure.
+it outside CI. The records of this section, of section 6.3, of the trim
+figure in section 7 and of the jitter estimate in section 12 were made
+on commit 2ec9952, with the bias and lines as schematics and the held
+code 10, and have not been made again on the drawn blocks. The code
+against the interval at the three corners is shown in the following
+figure.
 
 .. figure:: transfer.png
    :width: 80%
@@ -507,16 +572,21 @@ draws, gives a narrowest code of 0.75 to 0.94 LSB (section 8).
 7 Trim
 ======
 
-The trim code is chosen once at the typical corner for a 20 ps step and
-is then held at every corner. Codes 0 to 15 set the line current from
-0.78 to 1.19 of its value at code 8 (bias bench at tt). The current acts
-on the starved third of each stage only, so the step at typical moves
-from 21.36 ps at code 0 to 19.55 ps at code 15, by 0.07 to 0.19 ps a
-code. The held code is 10 (19.96 ps), whose step lies nearest 20 ps. The
-step is taken as (T15 - T1)/14 from the tap delays of one conversion, as
-the trim bench of sign-off does, and every code was simulated by
-``make record-trim`` outside CI. The step over the codes is shown in the
-following figure.
+The trim code is chosen once at the typical corner and is then held at
+every corner. Codes 0 to 15 set the line current from 0.78 to 1.19 of
+its value at code 8 (bias bench at tt, extracted bias). The current acts
+on the starved part of each stage only, and on the drawn lines that part
+is small, so the step at tt moves by about 0.1 ps a code (19.99 ps at
+code 7 in the CI run of commit a721f70 and 19.56 ps at code 11 in the
+run of section 5, transfer bench). The trim bench finds the code whose
+step lies nearest 19.6 ps. The target lies inside 20 ps within 5
+percent, and below 20 ps because the step at ss_cold is about 1.36
+times the step at tt, so the slow corner and its mismatch spread keep
+more room below 28 ps. The held code is 11 (19.58 ps in the trim bench).
+The step is taken as (T15 - T1)/14 from the tap delays of one
+conversion, as the trim bench of sign-off does. The step over every code
+was recorded by ``make record-trim`` on the schematic lines before they
+were drawn, and is shown in the following figure.
 
 .. figure:: trim_step.png
    :width: 70%
@@ -529,12 +599,11 @@ following figure.
 ==========
 
 The spread over fixed-seed mismatch samples is given in the following
-table, from the sign-off run that .ci/run made on a clean clone of
-commit 2ec9952, with the arbiter grid extracted. The lines bench runs 20
-samples at each corner, and the codes bench 20 samples at ss_cold with
-the trim held. The threshold sigma and the DNL sigma come from each
-codes sample's predicted thresholds, normalised to that sample's own end
-points.
+table, from the sign-off run of section 5, with every analog block
+extracted. The lines bench runs 20 samples at each corner, and the codes
+bench 20 samples at ss_cold with the trim held. The threshold sigma and
+the DNL sigma come from each codes sample's predicted thresholds,
+normalised to that sample's own end points.
 
 .. list-table::
    :header-rows: 1
@@ -545,20 +614,24 @@ points.
      - ss_cold
      - ff_hot
    * - Step t1 - t2 (lines), least to greatest (ps)
-     - 18.91 to 20.61
-     - 25.24 to 27.75
-     - 15.66 to 16.97
+     - 18.53 to 21.17
+     - 25.36 to 29.10
+     - 14.94 to 16.86
+   * - Step (T15 - T1)/14 of the codes bench, least to greatest (ps)
+     -
+     - 25.88 to 27.49
+     -
    * - t1/t2 sigma (percent)
-     - 0.65
+     - 0.68
      - 0.84
-     - 0.52
+     - 0.58
    * - Worst tap spacing, least to greatest sample (percent)
-     - 1.0 to 3.4
-     - 1.2 to 4.3
-     - 1.1 to 3.4
+     - 0.9 to 4.1
+     - 1.4 to 4.7
+     - 1.0 to 3.8
    * - Threshold sigma after end-point fit, largest (ps)
      -
-     - 2.42
+     - 2.37
      -
    * - DNL sigma of a code, largest (LSB)
      -
@@ -566,16 +639,22 @@ points.
      -
    * - Narrowest code, least to greatest sample (LSB)
      -
-     - 0.75 to 0.94
+     - 0.78 to 0.93
      -
    * - Worst INL of a sample, largest magnitude (LSB)
      -
-     - 0.22
+     - 0.27
      -
    * - Samples with no missing code
      -
      - 20 of 20
      -
+
+Two of the 20 lines samples at ss_cold give a t1 - t2 above 28 ps (28.1
+and 29.1 ps), where the codes bench, whose samples draw the whole core's
+mismatch and take the step from the end thresholds, stays below 27.5
+ps. The step row holds the circuit without mismatch, so no row gates
+this spread, but it is the reason the trim target sits at 19.6 ps.
 
 9 Timed model
 =============
@@ -608,8 +687,8 @@ offset and its decision time near and far from it. Icarus then finds
 the model's 15 thresholds, and each one brackets a fresh 2 ps bisection
 on the transistors. The error is the largest difference with half the
 bracket added, in LSB of the transistors' own step, and is given with
-the block parameters in the following table (model bench, sign-off run
-of commit 2ec9952).
+the block parameters in the following table (model bench on the
+extracted blocks, sign-off run of commit 5954481).
 
 .. list-table::
    :header-rows: 1
@@ -620,39 +699,42 @@ of commit 2ec9952).
      - ss_cold
      - ff_hot
    * - t1, t2 from the tap run (ps)
-     - 80.03, 60.23
-     - 107.97, 81.56
-     - 65.28, 49.11
+     - 78.26, 58.45
+     - 106.77, 79.63
+     - 62.66, 46.90
    * - ARM rise delay (ps)
-     - 129.0
-     - 167.8
-     - 111.3
+     - 153.3
+     - 206.5
+     - 127.9
    * - Arbiter offsets, least and greatest (ps)
-     - -0.17, -0.17
-     - -0.97, -0.07
-     - -0.18, -0.18
+     - -0.21, -0.21
+     - -0.88, +0.02
+     - -0.14, -0.14
    * - Slowest decision far from the offset (ps)
-     - 195
-     - 290
-     - 151
+     - 218
+     - 320
+     - 170
    * - Model step (ps)
-     - 19.95
-     - 26.78
-     - 16.25
+     - 19.59
+     - 26.73
+     - 15.66
    * - Model DNL, least and greatest (LSB)
-     - -0.05, +0.06
-     - -0.06, +0.09
-     - -0.07, +0.07
+     - -0.04, +0.04
+     - -0.06, +0.08
+     - -0.04, +0.05
    * - Largest threshold error (LSB)
-     - 0.050
+     - 0.051
      - 0.112
-     - 0.062
+     - 0.064
 
 A second bench, model_blocks, runs the tap run and the model alone, with
 every arbiter ideal, and its DNL is held within 0.5 LSB at every corner
-by an own row (-0.07 to +0.08 LSB in the same run). It is the short
+by an own row (-0.05 to +0.05 LSB in the same run). It is the short
 bench on which the planted start stage with its starving device at twice
-its width is caught: the model's DNL reaches 0.71 LSB at ff_hot.
+its width is caught by the model: the model's DNL reaches -0.52 LSB at
+ff_hot, only just past the limit, where it reached 0.71 LSB on the
+schematic lines. A doubled starver of 24 um is a smaller share of the
+drawn stage than a doubled one of 6.6 um was.
 
 10 Control logic
 ================
@@ -669,10 +751,10 @@ conversion. Per-position offsets in the model make six q patterns with
 one or two bubbles, among them T1 to T6 and T8 set, which must read 7.
 The reset test counts every unknown output bit from the release of
 reset, with conversions running during reset, because the held Q bits
-are unknown until their first decision. In the sign-off run of commit
-2ec9952 the bench made 418 checks with 0 failures and 0 unknown output
-bits. With the planted priority decoder in place of the encoder it fails 12 checks,
-all on the bubble patterns.
+are unknown until their first decision. In the sign-off runs of commits
+2ec9952 and 5954481 the bench made 418 checks with 0 failures and 0
+unknown output bits. With the planted priority decoder in place of the
+encoder it fails 12 checks, all on the bubble patterns.
 
 10.2 Layout
 -----------
@@ -684,7 +766,7 @@ holds B_enc = 1.5 ns from q to code and neg, read from the benches'
 timing parameters, with q settling 2.5 ns after the rising clk edge. Each
 corner is timed again alone on the routed database with its parasitics.
 The results are given in the following table (flow bench, sign-off run
-of commit 2ec9952).
+of commit 5954481, equal to those of commit 2ec9952).
 
 .. list-table::
    :header-rows: 1
@@ -716,14 +798,12 @@ synthesis, because one or4 alone took 1.1 ns of B_enc at the slow corner.
 11 Area
 =======
 
-The area of each part is given in the following table. The grid's area
-is its drawn outline from LVS, and the control logic's the routed core of
-the flow. The schematic blocks have no layout yet, so their figure is the
-sum of their device areas (gate and diffusions, MIM plates and resistor
-body) from ``doc/device_area.py``. It leaves out spacing, wells and
-wiring, and is an estimate only. The grid and the logic are from the
-sign-off run of commit 2ec9952, the estimate from the netlists of the
-same commit.
+The area of each part is given in the following table. Every analog
+figure is the drawn outline from LVS in the part's own configuration,
+and the control logic's is the routed core of the flow (CI run of commit
+5954481). The assembled core's outline holds the five blocks, the
+channel that carries VBN and the supplies between the bias and the start
+line, and about 135 by 50 um left free above the bias.
 
 .. list-table::
    :header-rows: 1
@@ -732,32 +812,38 @@ same commit.
    * - Part
      - Area (um^2)
      - Source
+   * - tdc_core
+     - 27894
+     - drawn, 239.6 by 116.42 um (LVS)
+   * - tdc_bias
+     - 8384
+     - drawn, 135.1 by 62.06 um (LVS)
    * - tdc_grid
      - 4957
      - drawn, 66.8 by 74.2 um (LVS)
+   * - tdc_line_start
+     - 2495
+     - drawn (LVS)
+   * - tdc_line_stop
+     - 1074
+     - drawn (LVS)
+   * - tdc_arm
+     - 92
+     - drawn, 13.7 by 6.7 um (LVS)
    * - tdc_ctrl
      - 2545
      - routed core (flow), 738 um^2 of cells
-   * - tdc_bias
-     - 6325
-     - estimate, of which 4800 is the VBN decoupling
-   * - tdc_line_start
-     - 234
-     - estimate
-   * - tdc_line_stop
-     - 143
-     - estimate
-   * - tdc_arm
-     - 46
-     - estimate
 
 12 Power and noise
 ==================
 
-The analog blocks draw 2.24 mW at 200 MS/s at tt, averaged over the 18
-back-to-back conversions of the transfer bench on the extracted grid,
-against a limit of 3 mW. They draw 1.70 mW at ss_cold and 2.99 mW at
-ff_hot (sign-off run of commit 2ec9952).
+The analog blocks draw 2.91 mW at 200 MS/s at tt, averaged over the 18
+back-to-back conversions of the transfer bench on the extracted blocks,
+against a limit of 3 mW. They draw 2.23 mW at ss_cold and 3.80 mW at
+ff_hot (sign-off run of commit 5954481). The schematic lines drew 2.24
+mW at tt. The drawn lines' stages are wider and faster to hold t2 = 60
+ps with their wires (design note 2.10), and the held code 11 gives them
+more current, so 0.09 mW of margin is left at tt.
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the single-shot jitter is an estimate from .noise and not
@@ -768,7 +854,8 @@ current it gives the stage's timing jitter. Stages are taken as
 independent, so a threshold at (i, j) carries i + 1 start and j + 1 stop
 stages. ``make record-jitter`` runs the estimate outside CI, and its
 figures are given in the following table (schematic lines and bias,
-make records on commit 2ec9952).
+make records on commit 2ec9952, not made again on the drawn lines,
+whose stage current is higher).
 
 .. list-table::
    :header-rows: 1
@@ -817,9 +904,8 @@ Modulation" (section Architecture and Implementation, Fig. 4). That TDC ran
 from 1.1 V with a 2 ps step in a 5-bit mode and a 5 ps step in a 4-bit
 mode. Only the TDC is ported.
 
-The step is coarser. About two thirds of a 60 ps stage of these lines
-is the fixed delay of its inverters at tt (lines bench, schematic, design
-note 2.9), so the 20 ps step is reached by stages of 80 and 60 ps whose
+The step is coarser. Most of a 60 ps stage of these lines is the fixed
+delay of its inverters at tt (lines bench, design notes 2.9 and 2.10), so the 20 ps step is reached by stages of 80 and 60 ps whose
 difference is the step. A 5 ps step would need a stage difference that
 the mismatch of these devices does not hold across the grid.
 
@@ -832,7 +918,7 @@ their capacitance, and each decision node drives an
 inverter ahead of the set-reset latch, because a latch directly on the
 decision nodes loaded them by its held state and moved the arbiter's
 offset by about 1.3 ps with the previous decision (grid bench at tt,
-schematic, first cut of the arbiter). The latch (1.68 um stacked PMOS
-over 1.0 um NMOS) and the 2.8/1.4 um output buffer are sized for the top
-row, whose Q line runs down the whole grid, so that the last Q settles
-at least 150 ps before CLK falls at ss_cold (design note 3.5).
+schematic, first cut of the arbiter). The latch (2.8 um stacked PMOS
+over 1.0 um NMOS) and the 2.8/1.4 um output buffer are sized for the
+late decision of the top row, whose Q line runs down the whole grid
+(design notes 3.5 and 3.7).

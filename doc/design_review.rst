@@ -13,13 +13,17 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. They worked concrete cases through it at the
 worst corner with real loads, recomputed its budgets and reported only
 faults that they could show with a failing case. A second reading of the
-plan added the cases SR-1 to SR-3, and a review of the first circuit
-the cases R1-1 to R1-7. The CI run named in the table is the sign-off
-run that .ci/run made on a clean clone of commit 2ec9952, with the
-arbiter grid extracted. Every case that held is listed below
-with its fix and the test or run that covers it. Every cover is built.
-The step margin of R1-3 and the bias current at the crossing of R1-7
-stay open in ``signoff/pending``, each with three recorded attempts.
+plan added the cases SR-1 to SR-3, a review of the first circuit the
+cases R1-1 to R1-7, and a review of the built specification and of the
+plan for the drawn core the cases R2-1 to R2-7. R2-8 was found by the
+drawn core's own bench. The CI run named in rows DR-1 to R1-7 is the
+sign-off run that .ci/run made on a clean clone of commit 2ec9952, with
+the arbiter grid extracted, and in rows R2-1 to R2-8 the run on a clean
+clone of commit 5954481, with every analog block extracted. Every case
+that held is listed below with its fix and the test or run that covers
+it. Every cover is built. The step margin of R1-3, the bias current at
+the crossing of R1-7 and the core's decision margin of R2-8 stay open in
+``signoff/pending``, each with three recorded attempts.
 
 2 Findings
 ==========
@@ -183,8 +187,8 @@ The findings of both reviews are given in the following table.
      - Probes through tdc_core into the grid name no node once the grid
        is extracted.
      - moderate
-     - tdc_core is tdc_front plus tdc_grid, and the conversion benches
-       place both at their top level (design note 4.6).
+     - The conversion benches place the core's blocks at their top level
+       (design note 4.6), and tdc_core holds only their instances.
      - Every conversion bench on the extracted grid, whose ``.ic`` and
        probes start at the grid's own instance (CI run).
    * - R1-6
@@ -209,3 +213,81 @@ The findings of both reviews are given in the following table.
        note 5).
      - lines ``line_step_supply`` and ``line_step_temperature`` at every
        corner (CI run), and the one-off crossing runs outside CI.
+   * - R2-1
+     - The lines carried no wire on their inner nodes. A trial with 1.5
+       fF on each starved and fast node moved t1/t2 by -2.6 to -3.1
+       percent against the 1.5 percent budget.
+     - serious
+     - Both lines drawn (layout/tdc_line.tcl) and simulated extracted
+       everywhere. The drawn lines carry 2.2 to 4.6 fF on each starved
+       node and 4.9 to 8.5 fF on each fast node (design note 2.10).
+     - lines ``line_ratio`` and ``line_ratio_temperature`` on the
+       extracted lines (CI run).
+   * - R2-2
+     - Restoring 4/3 by the start stage's load alone would turn the wire
+       delay into step (22.4 ps at tt, 30.0 ps at ss_cold).
+     - serious
+     - The stage current and drive were set again on the extraction
+       first (3 um switch, 10.5 um fast pull-up, 12 um starver), then the
+       start loads checked for 4/3. The reset devices were widened for a
+       reset of 1.13 ns at ss_cold (design notes 2.10 and 2.11). The
+       held code is 11 of 0 to 15, from a trim target of 19.6 ps.
+     - transfer ``step``, ``step_trimmed`` and ``decision_margin``, trim
+       ``trim_held`` (CI run).
+   * - R2-3
+     - One repeated stage cell matched neither netlist, and with no
+       build step the faults on drawn blocks simulated the old GDS.
+     - serious
+     - Every device is drawn from its own instance's sizes, each GDS rule
+       depends on the schematics its script reads, and each fault on a
+       drawn block has ``build = "make layout"``. The starvers' column
+       follows the line being drawn, so the doubled starver still fits
+       (design note 2.12).
+     - The faults check of signoff/drivane.toml, four of four caught
+       (CI run).
+   * - R2-4
+     - tdc_front held ideal capacitors, which LVS refuses, and the lines
+       bench saw no top-level wire.
+     - serious
+     - tdc_front is gone. tdc_core holds only instances, and the drawn
+       top-level wires are loads in benches/tdc_blocks.inc, from the
+       assembled core's extraction less its blocks'. The core has its own
+       configuration with DRC, LVS, a LEF and the decision margin on the
+       whole extracted core.
+     - signoff/tdc_core.toml (CI run). Its row is open, see R2-8.
+   * - R2-5
+     - With row 0 at the bottom, tap S0 needed a 60 um route and code 12
+       narrowed to 0.71 LSB.
+     - moderate
+     - The grid's rows are relabelled with S0 at the top, where both
+       lines begin, and every tap meets its row or column through a
+       bridge of 0.3 to 1.2 fF.
+     - lines ``line_spacing`` and transfer ``dnl`` on the extracted
+       blocks (CI run).
+   * - R2-6
+     - The grid script's reader skipped every kind but nfet and pfet, and
+       the MIMs were larger than the generator draws.
+     - minor
+     - One reader in layout/draw.tcl knows the five kinds used and stops
+       on a device line it cannot read. The MIM is six 28.24 um units in
+       the schematic and the layout.
+     - LVS of tdc_bias and both lines (CI run).
+   * - R2-7
+     - Own rows could not stand at a release.
+     - note
+     - The own rows step_margin (signoff/drivane.toml) and
+       decision_margin (signoff/tdc_core.toml) carry ``out_of_reach``
+       with their three recorded attempts in signoff/attempts/.
+     - ``signoff run --release`` of every configuration, recorded in the
+       README.
+   * - R2-8
+     - Found on the drawn core: with START late in its window, a Q that
+       must fall at 0.1 LSB below T15 settled after CLK fell at ss_cold.
+       The transfer bench approaches T15 only from a Q that is already 0.
+     - serious
+     - The latch's stacked PMOS is 2.8 um and the launch pull-down 3 um
+       (design note 3.7). The margin is still short of 150 ps at ss_cold.
+       Meeting it needs START's window to end near 0.85 ns, a change of
+       the conversion timing that is left to the plan's review.
+     - The core bench of signoff/tdc_core.toml at every corner (CI run),
+       open with three recorded attempts.

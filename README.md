@@ -36,71 +36,114 @@ encoder in SystemVerilog turns the grid into the code. The datasheet is
 
 ## Results
 
-The figures in the following table come from the `signoff run` that
-`.ci/run` made on a clean clone of commit 2ec9952. Each row names its
-source in the last column. Extracted means the arbiter grid extracted
-from its layout (capacitance only), with the bias, lines and ARM buffer
-as schematics with junction areas and estimated wire loads and the
-control logic in Verilator through d_cosim. Model means the timed model
-in Icarus, with its parameters from block runs on the same circuits at
-the same corner. Flow means tdc_ctrl routed by the stock OpenROAD flow.
+Every analog block is drawn from the kit's device generators and signed
+off on its extraction. The figures in the following table come from the
+`signoff run` that `.ci/run` made on a clean clone of commit 5954481,
+and each row names its source in the last column. Extracted means every
+analog block (bias, both lines, ARM buffer and arbiter grid) extracted
+from its own layout (capacitance only), with the drawn top-level wires
+of the assembled core as loads in `benches/tdc_blocks.inc` and the
+control logic in Verilator through d_cosim. Core means the assembled core
+extracted whole. Model means the timed model in Icarus, with its
+parameters from block runs on the same extracted blocks at the same
+corner. Flow means tdc_ctrl routed by the stock OpenROAD flow.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
 | Wrong codes in 18 conversions at 200 MS/s | 0 | 0 | 0 | 0 | transfer, extracted |
-| Step (ps) | 13 to 28, and 19 to 21 at tt | 19.90 | 26.80 | 16.21 | transfer, extracted |
-| DNL, least and greatest (LSB) | +-0.5 at tt | -0.10, +0.12 | -0.05, +0.08 | -0.12, +0.13 | transfer, extracted |
-| INL, least and greatest (LSB) | +-1 at tt | -0.03, +0.12 | -0.03, +0.09 | -0.03, +0.14 | transfer, extracted |
-| Common threshold offset (LSB) | | -0.15 | -0.13 | -0.14 | transfer, extracted |
-| Code valid after STOP (ns) | 3.5 | 2.24 | 2.55 | 2.09 | transfer, extracted |
-| Reset margin before the next START (ps) | 0 or more | 529 | 143 | 698 | transfer, extracted |
-| Last decision before CLK falls (ps) | 150 or more (own) | 515 | 190 | 677 | transfer, extracted |
-| Analog power at 200 MS/s (mW) | 3 at tt | 2.24 | 1.70 | 2.99 | transfer, extracted |
+| Step (ps) | 13 to 28, and 19 to 21 at tt | 19.56 | 26.70 | 15.60 | transfer, extracted |
+| DNL, least and greatest (LSB) | +-0.5 at tt | -0.04, +0.05 | -0.10, +0.09 | -0.12, +0.12 | transfer, extracted |
+| INL, least and greatest (LSB) | +-1 at tt | -0.01, +0.08 | 0.00, +0.15 | 0.00, +0.14 | transfer, extracted |
+| Code valid after STOP (ns) | 3.5 | 2.18 | 2.46 | 2.05 | transfer, extracted |
+| Reset margin before the next START (ps) | 0 or more | 517 | 142 | 676 | transfer, extracted |
+| Last decision before CLK falls (ps) | 150 or more (own) | 536 | 216 | 697 | transfer, extracted |
+| Last decision before CLK falls, START late, Q rising and falling at T15 (ps) | 150 or more (own) | 495, 428 | 131, 20 | 664, 622 | core, core |
+| Analog power at 200 MS/s (mW) | 3 at tt | 2.91 | 2.23 | 3.80 | transfer, extracted |
 | Mismatch samples with no missing code | 19 of 20 | | 20 of 20 | | codes, extracted |
-| Narrowest code over 20 samples (LSB) | 0.3 in 19 of 20 (own) | | 0.75 to 0.94 | | codes, extracted |
-| t1/t2 error (%) | +-1.5 (own) | -0.32 | -0.58 | -0.19 | lines, extracted |
-| t1/t2 sigma, 20 samples (%) | 1 (own) | 0.65 | 0.84 | 0.52 | lines, extracted |
-| Worst tap spacing, least to greatest sample (%) | 5 in 19 of 20 (own) | 1.0 to 3.4 | 1.2 to 4.3 | 1.1 to 3.4 | lines, extracted |
-| Arbiter decision, 2 ps apart (ps) | 1000 (own) | 381 | 666 | 284 | grid, extracted |
-| Largest model threshold error (LSB) | 0.5 | 0.050 | 0.112 | 0.062 | model, model against extracted |
-| Model DNL from the tap run, arbiters ideal, least and greatest (LSB) | +-0.5 (own) | -0.05, +0.06 | -0.05, +0.08 | -0.07, +0.07 | model_blocks, model |
+| Narrowest code over 20 samples (LSB) | 0.3 in 19 of 20 (own) | | 0.78 to 0.93 | | codes, extracted |
+| t1, t2 (ps) | | 78.42, 58.59 | 106.99, 79.95 | 62.75, 46.89 | lines, extracted |
+| t1/t2 error (%) | +-1.5 (own) | +0.38 | +0.37 | +0.37 | lines, extracted |
+| t1/t2 sigma, 20 samples (%) | 1 (own) | 0.68 | 0.84 | 0.58 | lines, extracted |
+| Worst tap spacing, least to greatest sample (%) | 5 in 19 of 20 (own) | 0.9 to 4.1 | 1.4 to 4.7 | 1.0 to 3.8 | lines, extracted |
+| Arbiter decision, 2 ps apart (ps) | 1000 (own) | 359 | 606 | 270 | grid, extracted |
+| Largest model threshold error (LSB) | 0.5 | 0.051 | 0.112 | 0.064 | model, model against extracted |
+| Model DNL from the tap run, arbiters ideal, least and greatest (LSB) | +-0.5 (own) | -0.04, +0.04 | -0.05, +0.05 | -0.04, +0.05 | model_blocks, model |
 | Logic bench, failed checks | 0 | 0 of 418 | | | logic, model |
 | Unknown outputs after reset (bits) | 0 | 0 | | | logic, model |
 | Setup and hold slack, worse of slow and fast (ns) | 0 or more | 0.0875, 0.1383 | | | flow |
 | Routing and design-rule violations | 0 | 0 | | | flow |
 
-The last Q settles at least 190 ps before CLK falls, at ss_cold with
-START late in its window (design note 3.5). The step at ss_cold lies
-1.20 ps inside its limit and at ss, 1.62 V, 85 C the lines give 27.45
-ps, so the own row step_margin (1.5 ps inside) is open (design note
-2.9). At tt the lines' ratio error is -0.42 percent at -20 C and -0.29
-percent at 85 C. Under the 20 ss_cold samples of the codes bench the
-predicted thresholds, each normalised to its own end points, have a
-sigma of at most 2.42 ps and the DNL a sigma of at most 0.12 LSB a code.
-The threshold search and the back-to-back conversions use a 5 ps time
-step, and the thresholds are bisected to 1 ps.
+Every locked row of the specification is met at every corner on the
+extracted blocks. The held trim code is 11 (TRIM3..TRIM0 = 1011), found
+by the trim bench as the code whose step lies nearest 19.6 ps at tt
+(19.58 ps in the trim bench of the same run). The target sits below
+20 ps because the step at ss_cold is about 1.36 times the step at tt,
+and it keeps the step at ss_cold 1.30 ps inside 28 ps. The trim moves
+the step at tt by about 0.1 ps a code. Two figures lie near their
+limits and are stated here plainly:
 
-The drawn grid (signoff/tdc_grid.toml) has no DRC error in the kit's
-KLayout deck or in Magic, matches its schematic in LVS (600 devices, 37
-ports) and measures 66.8 by 74.2 um. Its devices come from the kit's
-Magic device generators.
+- The analog power at tt is 2.91 mW against 3 mW, and far above the
+  plan's 1 mW budget, because the stages were made faster and wider to
+  hold t2 = 60 ps with the drawn wires (design note 2.10).
+- Under mismatch at ss_cold the step of the codes bench spreads from
+  25.88 to 27.49 ps over its 20 samples, and the lines bench's t1 - t2
+  from 25.36 to 29.10 ps, with 2 of its 20 samples above 28 ps. The step
+  row is held on the circuit without mismatch, and the plan's step
+  budget of 15.5 to 26 ps over the corners is missed at ss_cold.
 
-The held trim code is 10 (TRIM3..TRIM0 = 1010). The trim bench finds it
-at tt as the code whose step lies nearest 20 ps (19.96 ps in the trim
-bench of the same run).
+Two own rows stay open in [signoff/pending](signoff/pending), which CI
+prints, each with `out_of_reach` and three recorded attempts in
+signoff/attempts/:
 
-The timed model's thresholds lie within 0.112 LSB of the transistors' at
-every corner, each bracketed by a fresh 2 ps bisection of the extracted
-grid. The routed control logic measures 2545 um^2 of core with 100
-cells. Every row of the specification is built and run. Two own items
-stay open in [signoff/pending](signoff/pending), which CI prints, each
-with three recorded attempts and its best figure: the step margin at
-ss_cold and the bias current at the crossing ss, 1.98 V, -20 C.
+- step_margin, the step at least 1.5 ps inside its limits at both
+  temperature ends: 27.09 ps at ss, 1.62 V, 85 C against 26.5 ps (design
+  note 2.9).
+- decision_margin of the assembled core: with START late in its window
+  and Q52 falling 0.1 LSB below T15, Q settles only 20 ps before CLK falls
+  at ss_cold against 150 ps (design note 3.7). The transfer bench, which
+  approaches T15 only from a Q that is already 0, gives 216 ps.
 
-Long records run on the timed model outside CI: the full transfer at
-every corner in 0.1 ps steps, 20 mismatch samples at ss_cold, the step
-at every trim code and a jitter estimate from .noise. Their results are
-in the datasheet.
+The crossed-corner item crossing_bias_current stays in the pending list
+as before. Its crossings were not run again on the drawn blocks.
+
+## Drawn blocks
+
+Each drawn block has a configuration of kind analog with zero DRC errors
+in the kit's KLayout deck and in Magic, an LVS match and one row
+simulated on its extraction at the three corners, as given in the
+following table (same CI run).
+
+| Configuration | Area from LVS (um^2) | Row | tt | ss_cold | ff_hot | Verdict |
+|---|---|---|---|---|---|---|
+| tdc_bias | 8384 | smallest trim step (%), 0.5 or more | 2.75 | 2.34 | 3.02 | SIGNOFF PASS |
+| tdc_line_start | 2495 | tap spacing error (%), 5 or less | 1.17 | 0.86 | 1.28 | SIGNOFF PASS |
+| tdc_line_stop | 1074 | tap spacing error (%), 5 or less | 0.77 | 0.55 | 0.75 | SIGNOFF PASS |
+| tdc_arm | 92 | ARM delay from CLK (ps), 250 or less | 154 | 208 | 128 | SIGNOFF PASS |
+| tdc_grid | 4957 | decision 2 ps apart (ps), 1000 or less | 359 | 606 | 270 | SIGNOFF PASS |
+| tdc_core | 27894 | decision margin (ps), 150 or more | 428 | 20 | 622 | SIGNOFF OPEN |
+
+The assembled core measures 239.6 by 116.42 um, matches its schematic in
+LVS (836 devices, 33 ports) and has a LEF abstract. Its picture is
+doc/tdc_core_layout.png.
+
+The lines were first extracted with the sizes of their schematic and
+were much slower, as given in the following table (lines bench at tt).
+The stages were then set again on the extraction (design note 2.10).
+
+| Lines at tt | t1 (ps) | t2 (ps) | t1/t2 error (%) | Step t1 - t2 (ps) |
+|---|---|---|---|---|
+| Schematic, no inner wire, code 10 | 80.10 | 60.27 | -0.32 | 19.83 |
+| Drawn, schematic sizes, code 10 | 115.23 | 79.06 | +9.32 | 36.17 |
+| Drawn, stages set again, code 11 | 78.42 | 58.59 | +0.38 | 19.83 |
+
+## Release runs
+
+`signoff run --release` was run on every configuration of the final
+commit. Their last lines are given in the following table.
+
+| Configuration | Last line |
+|---|---|
+RELEASE_TABLE
 
 ## Use
 
@@ -108,17 +151,19 @@ Two commands build and check everything from a clean clone, and two more
 make the long records and the datasheet's plots:
 
 ```
-make test       # builds the cosimulation library and the layout, runs the own tests
-make signoff    # signoff run on every configuration in signoff/
+make test       # builds the cosimulation library and every layout, runs the own tests
+make signoff    # signoff run on every configuration in signoff/, side by side
 make records    # long records on the model, outside CI (signoff/records/)
 make plots      # the datasheet's plots from a sign-off run and the records
 ```
 
 `.ci/run` installs what the tests import, runs both and prints
 `signoff/pending`. `make` alone builds `build/tdc_ctrl_cosim.so`, the
-control logic for ngspice's d_cosim, with `ngspice vlnggen`, and the drawn
-arbiter grid `build/layout/tdc_grid.gds` from `layout/tdc_grid.tcl` with
-Magic (`make layout`).
+control logic for ngspice's d_cosim, with `ngspice vlnggen`, and every
+drawn block in `build/layout/` with Magic (`make layout`): the grid, both
+lines, the bias, the ARM buffer and the assembled core with its LEF.
+Each GDS depends on the schematics that its script reads.
+`doc/plot_layout.py` draws the core's picture from its GDS.
 
 ## Tools
 
@@ -126,11 +171,11 @@ The project needs these tools of the machine image:
 
 | Tool | Use |
 |---|---|
-| `signoff` | The project's sign-off. Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list. |
+| `signoff` | The project's sign-off, with its DRC, LVS and extraction. Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list. |
 | ngspice 45 | Every bench, with KLU and d_cosim |
 | Verilator, through `ngspice vlnggen` | The control logic inside the transistor benches |
-| Magic | The arbiter grid's layout |
-| KLayout's Python module (`$PYTHON_EXE`) | The layout picture in doc/ |
+| Magic | Every drawn block and the assembled core, from the kit's device generators |
+| KLayout's Python module (`$PYTHON_EXE`) | The layout pictures in doc/ |
 | Icarus Verilog | The control logic's own testbench, the timed model and the logic bench |
 | OpenROAD flow scripts, OpenROAD and Yosys (`$FLOW_HOME`) | The flow of tdc_ctrl on sky130hd |
 | Python 3 with pytest | Post scripts, the model, logic and flow benches' scripts and their tests |
@@ -144,61 +189,70 @@ decks take the control logic through Verilator (see the design notes).
 
 The benches and their time per run are given in the following table.
 Each time is a run's wall time in the `signoff run` that `.ci/run` made
-on a clean clone of commit 2ec9952, which ran the benches on 8 cores
-with up to eight runs at once and one ngspice thread a run, so it stands
-for the run's CPU time.
+on a clean clone of commit 5954481, which ran every configuration side
+by side on 8 cores with one ngspice thread a run, so a time is at least
+the run's CPU time and includes waiting for a core.
 
-| Bench | Kind | What it runs | Time a run (s) |
+| Bench | Configuration | What it runs | Time a run (s) |
 |---|---|---|---|
-| model | command | Tap run, arbiter sweep (6 or more skews), model thresholds in Icarus, 2 ps transistor bracket for each of 15 thresholds | tt 345, ss_cold 463, ff_hot 326 |
-| transfer | deck, post | Prediction conversion, threshold search (32 conversions), 18 conversions back to back | tt 712, ss_cold 735, ff_hot 664 |
-| codes | deck, post | Prediction, one conversion a code centre, bisection for a code not seen | ss_cold 154 to 221 a sample, 184 on average (20 samples) |
-| lines | deck | Both lines launched together into the armed grid | 16 to 23 (75 runs: corners, both supply and temperature ends, 20 samples a corner) |
-| bias | deck | Operating point at all 16 trim codes | 1 |
-| grid | deck | ARM and the extracted grid from tap drivers, offset bisection, two periods | 104 to 108 |
-| model_blocks | command | Tap run and the model's thresholds, arbiters ideal | 20 to 23 |
-| logic | command | Logic bench in Icarus | under 1 |
-| flow | command | Stock OpenROAD flow of tdc_ctrl and a timing run at each corner | 149 |
-| trim | command | Bisection over the trim codes at tt | 104 |
+| transfer | drivane | Prediction conversion, threshold search (32 conversions), 18 conversions back to back | tt 1034, ss_cold 1144, ff_hot 981 |
+| model | drivane | Tap run, arbiter sweep (6 or more skews), model thresholds in Icarus, 2 ps transistor bracket for each of 15 thresholds | 366 to 533 |
+| codes | drivane | Prediction, one conversion a code centre, bisection for a code not seen | 178 to 407 a sample, 259 on average (20 samples at ss_cold) |
+| lines | drivane | Both lines launched together into the armed grid | 15 to 30 (75 runs: corners, both supply and temperature ends, 20 samples a corner) |
+| bias | drivane, tdc_bias | Operating point at all 16 trim codes | 2 to 4 |
+| grid | drivane, tdc_grid | ARM and the extracted grid from tap drivers, offset bisection, two periods | 80 to 108 (drivane), 270 to 275 (tdc_grid) |
+| model_blocks | drivane | Tap run and the model's thresholds, arbiters ideal | 27 to 32 |
+| trim | drivane | Bisection over the trim codes at tt | 101 |
+| logic | drivane | Logic bench in Icarus | under 1 |
+| flow | drivane | Stock OpenROAD flow of tdc_ctrl and a timing run at each corner | 119 |
+| core | tdc_core | Tap run, T15 bisected to 1 ps, two periods at T15 +- 0.1 LSB with START late, on the whole extracted core | 298 to 315 |
+| arm | tdc_arm | ARM buffer into the grid's schematic | 41 to 43 |
+| line_start, line_stop | tdc_line_start, tdc_line_stop | One line into its arbiters' inputs | 46 to 56 |
 
-In that run the benches of signoff/drivane.toml took 19.7 minutes and
-its four planted faults 49 s. signoff/tdc_grid.toml took about 2
-minutes: DRC 9 s, LVS and extraction 4 s each, the grid bench 113 s at
-its three corners, and its layout fault 6 s. The whole of `.ci/run` took
-23.1 minutes on 8 cores, and its bench runs add up to 150 CPU-minutes.
+In that run the benches of signoff/drivane.toml took 26.1 minutes and
+its four planted faults 51 s. The whole of `.ci/run` took 27.4 minutes
+on 8 cores. The transfer runs set the length, about 18 minutes each on
+the extracted blocks against 12 on the schematic lines.
 
 ## Planted faults
 
 Each planted fault is a patch in tests/faults, which sign-off applies to
-a copy of the project, and each is caught in the run named above as the
-following table gives.
+a copy of the project. A fault on a drawn block rebuilds the layout
+(`make layout`), so that the drawn block carries it. Each is caught in
+the run named above as the following table gives.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| bias_swapped_weights.patch | Trim legs with their binary weights swapped | caught by spec:bias_trim_monotonic: -9.3073 % (at least 0.5) at ff_hot; 3 values from -9.3073 to -7.1814, 3 outside |
-| line_wide_starver.patch | The starving device of start stage 2 at twice its width | caught by spec:line_spacing: 11.9134 % (at most 5) at ff_hot; 3 values from 8.1721 to 11.913, 3 outside |
-| line_wide_starver.patch | The same patch, judged on the model | caught by spec:model_dnl: 0.7101 LSB (at least -0.5, at most 0.5) at ff_hot; 6 values from -0.6087 to 0.7101, 5 outside |
+| bias_swapped_weights.patch | Trim legs with their binary weights swapped, drawn so | caught by spec:bias_trim_monotonic: -9.29 % (at least 0.5) at ff_hot; 3 values from -9.29 to -7.23, 3 outside (drivane and tdc_bias) |
+| line_wide_starver.patch | The starving device of start stage 2 drawn at twice its width | caught by spec:line_spacing: 11.98 % (at most 5) at ff_hot; 3 values from 9.12 to 11.98, 3 outside (and by line_start_spacing in tdc_line_start) |
+| line_wide_starver.patch | The same patch, judged on the model | caught by spec:model_dnl: -0.52 LSB (at least -0.5, at most 0.5) at ff_hot; 6 values from -0.52 to 0.47, 2 outside |
 | ctrl_priority_decoder.patch | A priority decoder in place of the bubble-correcting encoder | caught by spec:logic_bench: 12 checks (at most 0) at tt |
-| grid_arm_via_cut.patch | A cut via on the ARM route to one column (tdc_grid) | caught by lvs:tdc_grid: 302 nets in the layout, 301 in the schematic; in the layout, port ARM lacks 6 nfet_01v8 gate, 24 pfet_01v8 gate; unmatched nets of the layout: net@(35.625,9.47) (6 nfet_01v8 gate, 24 pfet_01v8 gate) |
+| grid_arm_via_cut.patch | A cut via on the ARM route to one column (tdc_grid) | caught by lvs:tdc_grid: 302 nets in the layout, 301 in the schematic; port ARM lacks 6 nfet_01v8 gate, 24 pfet_01v8 gate |
+
+The model's catch of the starver is narrow: the model's DNL passes 0.5
+LSB by 0.02 LSB at ff_hot, where it reached 0.71 LSB on the schematic
+lines, because the drawn stage's 12 um starvers make a doubled one a
+smaller share of the stage.
 
 The records of `make records` run outside CI, from
 signoff/records/drivane_records.toml: model_record (the model bench with
 a 0.1 ps sweep at each corner), model_mismatch (the same at ss_cold for
 20 samples), trim_record (the step at every trim code at tt) and jitter
-(the .noise estimate at each corner). On 8 cores they take about
-16 minutes.
+(the .noise estimate at each corner). Their last results were made on
+commit 2ec9952, before the blocks were drawn, and have not been made
+again.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| spice/ | One subcircuit a block |
-| layout/ | Magic script of the arbiter grid |
-| benches/ | ngspice decks, their shared includes, post scripts and the trim search |
+| spice/ | One subcircuit a block; tdc_core holds only the blocks' instances |
+| layout/ | Magic scripts of every drawn block and of the assembled core, and their shared procedures (draw.tcl) |
+| benches/ | ngspice decks, their shared includes (the core's blocks and top-level wires in tdc_blocks.inc), post scripts and the trim search |
 | rtl/ | tdc_ctrl |
 | model/ | Timed model of the analog core |
 | tb/ | Testbench of tdc_ctrl, the logic bench, the model's threshold and sweep bench, and the cosimulation wrapper |
 | flow/ | OpenROAD configuration, constraint and flow script of tdc_ctrl |
-| signoff/ | drivane.toml, tdc_grid.toml, the locked limits, the pending list, and the records configuration in signoff/records/ |
-| doc/ | Datasheet, design review, design notes, the plots with their scripts, and the device area estimate |
+| signoff/ | drivane.toml, one configuration a drawn block and the core, the locked limits, the pending list, the records of the out-of-reach rows in signoff/attempts/, and the records configuration in signoff/records/ |
+| doc/ | Datasheet, design review, design notes, the plots with their scripts |
 | tests/ | Own tests, planted faults in tests/faults |
