@@ -576,17 +576,17 @@ The trim code is chosen once at the typical corner and is then held at
 every corner. Codes 0 to 15 set the line current from 0.78 to 1.19 of
 its value at code 8 (bias bench at tt, extracted bias). The current acts
 on the starved part of each stage only, and on the drawn lines that part
-is small, so the step at tt moves by about 0.1 ps a code (19.99 ps at
-code 7 in the CI run of commit a721f70 and 19.56 ps at code 11 in the
-run of section 5, transfer bench). The trim bench finds the code whose
+is small, so the step at tt moves from 21.24 ps at code 0 to 19.24 ps at
+code 15, by 0.08 to 0.23 ps a code (``make record-trim`` on the
+extracted blocks, commit 400cc8a). The trim bench finds the code whose
 step lies nearest 19.6 ps. The target lies inside 20 ps within 5
 percent, and below 20 ps because the step at ss_cold is about 1.36
 times the step at tt, so the slow corner and its mismatch spread keep
 more room below 28 ps. The held code is 11 (19.58 ps in the trim bench).
 The step is taken as (T15 - T1)/14 from the tap delays of one
-conversion, as the trim bench of sign-off does. The step over every code
-was recorded by ``make record-trim`` on the schematic lines before they
-were drawn, and is shown in the following figure.
+conversion, as the trim bench of sign-off does. The figure below is the
+same record made on the schematic lines before they were drawn (21.36
+to 19.55 ps); it has not been drawn again.
 
 .. figure:: trim_step.png
    :width: 70%

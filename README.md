@@ -79,8 +79,10 @@ by the trim bench as the code whose step lies nearest 19.6 ps at tt
 (19.58 ps in the trim bench of the same run). The target sits below
 20 ps because the step at ss_cold is about 1.36 times the step at tt,
 and it keeps the step at ss_cold 1.30 ps inside 28 ps. The trim moves
-the step at tt by about 0.1 ps a code. Two figures lie near their
-limits and are stated here plainly:
+the step at tt from 21.24 ps (code 0) to 19.24 ps (code 15), by 0.08 to
+0.23 ps a code (`make record-trim` on the extracted blocks, commit
+400cc8a). Two figures lie near their limits and are stated here
+plainly:
 
 - The analog power at tt is 2.91 mW against 3 mW, and far above the
   plan's 1 mW budget, because the stages were made faster and wider to
@@ -138,12 +140,22 @@ The stages were then set again on the extraction (design note 2.10).
 
 ## Release runs
 
-`signoff run --release` was run on every configuration of the final
-commit. Their last lines are given in the following table.
+`signoff run --release` was run on every configuration on a clean clone
+of commit 400cc8a, four configurations at a time. Their last lines are
+given in the following table.
 
 | Configuration | Last line |
 |---|---|
-RELEASE_TABLE
+| drivane | `SIGNOFF OPEN drivane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` |
+| tdc_arm | `SIGNOFF PASS tdc_arm: 5 passed; not applicable: lef, rebuilt, goals, faults` |
+| tdc_bias | `SIGNOFF PASS tdc_bias: 6 passed; not applicable: lef, rebuilt, goals` |
+| tdc_core | `SIGNOFF OPEN tdc_core (not signed off): 5 passed; open: spec; not applicable: rebuilt, goals, faults` |
+| tdc_grid | `SIGNOFF PASS tdc_grid: 6 passed; not applicable: lef, rebuilt, goals` |
+| tdc_line_start | `SIGNOFF PASS tdc_line_start: 6 passed; not applicable: lef, rebuilt, goals` |
+| tdc_line_stop | `SIGNOFF PASS tdc_line_stop: 5 passed; not applicable: lef, rebuilt, goals, faults` |
+
+Both OPEN verdicts are the out-of-reach own rows above, which a release
+lets stand, printed as unmet.
 
 ## Use
 
@@ -238,7 +250,8 @@ The records of `make records` run outside CI, from
 signoff/records/drivane_records.toml: model_record (the model bench with
 a 0.1 ps sweep at each corner), model_mismatch (the same at ss_cold for
 20 samples), trim_record (the step at every trim code at tt) and jitter
-(the .noise estimate at each corner). Their last results were made on
+(the .noise estimate at each corner). The trim record was made again on
+the extracted blocks (commit 400cc8a). The other three were last made on
 commit 2ec9952, before the blocks were drawn, and have not been made
 again.
 
