@@ -62,7 +62,7 @@ XR0     n0    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0
 XN0     n0    a0    x0   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ low-Vt switch above the starver
 XB0     x0    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=12    L=0.5   ad=3.48   as=3.48   pd=24.58  ps=24.58   $ sets the stage current, large for matching
 XFP0    a1    n0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=10.5  L=0.15  ad=3.045  as=3.045  pd=21.58  ps=21.58   $ strong pull-up keeps the fixed delay short
-XFN0    a1    n0    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ trip near VDD/2, wide for matching
+XFN0    a1    n0    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ trip above VDD/2 with the wide pull-up, so the falling n trips it early
 XCNP0   cn0   n0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18    $ gate load on n
 XCNN0   cn0   n0    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
 XDNP0   n0    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732   $ drain load on n

@@ -50,7 +50,7 @@ XR0     n0    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0
 XN0     n0    a0    x0   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ low-Vt switch above the starver
 XB0     x0    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=12    L=0.5   ad=3.48   as=3.48   pd=24.58  ps=24.58   $ sets the stage current, large for matching
 XFP0    a1    n0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=10.5  L=0.15  ad=3.045  as=3.045  pd=21.58  ps=21.58   $ strong pull-up keeps the fixed delay short
-XFN0    a1    n0    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ trip near VDD/2, wide for matching
+XFN0    a1    n0    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ trip above VDD/2 with the wide pull-up, so the falling n trips it early
 XTP0_0  t0    a1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58    $ reset edge only
 XTN0_0  t0    a1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ sets the tap edge, wide for matching
 XTP0_1  P0    t0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=9     L=0.15  ad=2.61   as=2.61   pd=18.58  ps=18.58   $ 6 arbiters plus wire
