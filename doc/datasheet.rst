@@ -102,7 +102,9 @@ equal length, and the grid's rows are numbered from the top so that S0
 is there too. The ARM buffer sits between the stop line and the grid at
 the ARM spine, and the bias lies to the left of the start line with VBN
 brought to both lines. The Q outputs leave on the bottom edge. The core
-measures 239.6 by 116.42 um, and is shown in the following figure.
+measures 239.6 by 116.42 um and matches its schematic with 836 devices
+and 33 ports (LVS and LEF of the CI run of commit 5954481), and is
+shown in the following figure.
 
 .. figure:: tdc_core_layout.png
    :width: 90%

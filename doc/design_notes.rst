@@ -7,8 +7,9 @@ Drivane design notes
 =====================
 
 Each note records a failure met while the blocks and benches were built,
-its cause and the fix now in the design. Figures are from schematic runs
-at the corner named.
+its cause and the fix now in the design. Figures are from runs at the
+corner named, on the schematics up to note 1.3 and in sections 2 to 6
+except where a note says the blocks were drawn and extracted.
 
 1 Bias
 ======
@@ -551,6 +552,26 @@ threshold, and the total is only reported.
 In an ngspice control block, ``let x = a > b`` writes the value of a to a
 file named b instead of comparing. The core bench compares only inside
 ``if``. The ``vector(n)`` trap of note 4.3 was met there again.
+
+4.14 Flow out of order under a parallel sign-off
+-------------------------------------------------
+
+The first full run with the configurations side by side failed the flow
+bench: the OpenROAD flow's make found no rule for its own floorplan and
+route constraint files. ``make signoff`` ran the configurations under
+``make -j``, whose job server reached the flow's make through MAKEFLAGS,
+so the flow ran its steps in parallel and out of order. Each sign-off
+run now starts with MAKEFLAGS, MFLAGS and MAKELEVEL removed.
+
+4.15 Memory of the extracted core's runs
+----------------------------------------
+
+A run on the extracted blocks or the extracted core holds about 0.9 GB
+in ngspice. The model records started beside the seven release runs
+filled the 24 GB of the machine, and the kernel ended ten ngspice runs,
+so both were stopped and the release runs repeated alone, four
+configurations at a time. ``make signoff`` runs four configurations at
+a time for the same reason, and the records must not run beside it.
 
 5 Crossed corners
 =================

@@ -124,13 +124,17 @@ following table (same CI run).
 | tdc_grid | 4957 | decision 2 ps apart (ps), 1000 or less | 359 | 606 | 270 | SIGNOFF PASS |
 | tdc_core | 27894 | decision margin (ps), 150 or more | 428 | 20 | 622 | SIGNOFF OPEN |
 
-The assembled core measures 239.6 by 116.42 um, matches its schematic in
-LVS (836 devices, 33 ports) and has a LEF abstract. Its picture is
+In the same run the assembled core measures 239.6 by 116.42 um, matches
+its schematic in LVS (836 devices, 33 ports) and has a LEF abstract. Its picture is
 doc/tdc_core_layout.png.
 
 The lines were first extracted with the sizes of their schematic and
 were much slower, as given in the following table (lines bench at tt).
-The stages were then set again on the extraction (design note 2.10).
+The first row is a `signoff sim` run on commit 3dae774 with the lines as
+schematics, the second a `signoff sim` run on commit 6689692 with the
+lines drawn, both outside CI, and the third the CI run of commit
+5954481. The stages were set again on the extraction in between (design
+note 2.10).
 
 | Lines at tt | t1 (ps) | t2 (ps) | t1/t2 error (%) | Step t1 - t2 (ps) |
 |---|---|---|---|---|
