@@ -227,7 +227,8 @@ the run's CPU time and includes waiting for a core.
 
 In that run the benches of signoff/drivane.toml took 26.1 minutes and
 its four planted faults 51 s. The whole of `.ci/run` took 27.4 minutes
-on 8 cores. The transfer runs set the length, about 18 minutes each on
+on 8 cores, and 29.6 and 32.4 minutes in two later runs of the same
+circuits on the same machine, so the 30-minute aim is not always met. The transfer runs set the length, about 18 minutes each on
 the extracted blocks against 12 on the schematic lines.
 
 ## Planted faults
