@@ -12,9 +12,9 @@ Drivane core: decision margin of the drawn core
 .csparam supply     = {vdd}
 .csparam t_clk0     = {t_clk0}
 .csparam t_period   = {t_period}
-.csparam t_high     = {t_high}
 .csparam t_read     = {t_read}
 .csparam start_late = {start_late}
+.csparam fall_early = {fall_early}
 .csparam fall_late  = {fall_late}
 .csparam t_edge     = {t_edge}
 
@@ -161,16 +161,16 @@ echo "step_ps = $&step_ps"
 * The taps predict T15 only up to the arbiter's own offset, which is
 * about as large as the 0.1 LSB the margin is taken at. Four conversions
 * halve a 16 ps window about the prediction down to 1 ps, and a window
-* that never moves at one end stops the bench. Q52 is read 0.3 ns after
-* CLK falls, once the latch holds what the arbiter decided before ARM
-* fell.
+* that never moves at one end stops the bench. Q52 is read at the
+* earliest fall of START, once ARM has fallen and the latch holds what
+* the arbiter decided while ARM was high.
 
-save q52
+save q52 xcore.arm
 let lower = predicted - 8p
 let upper = predicted + 8p
 let lower_moved = 0
 let upper_moved = 0
-let t_end = t_clk0 + t_high + 0.3n
+let t_end = t_clk0 + fall_early
 let k = 0
 while k < 4
   let trial = (lower + upper)/2
@@ -182,6 +182,11 @@ while k < 4
   let pts[4] = t_start + trial + t_edge
   alter @VSTOP[pwl] = pts
   tran 5p $&t_end
+  let armed = v(xcore.arm)
+  if armed[length(armed) - 1] > half
+    echo "ARM is still high when Q52 is read"
+    quit 1
+  end
   let q = v(q52)
   if q[length(q) - 1] > half
     let upper = trial
@@ -208,7 +213,9 @@ echo "t15_ps = $&t15_ps"
 * Two conversions 0.1 LSB either side of T15
 * ------------------------------------------------------------------
 * START comes at the late end of its window in both periods. Q52 rises
-* in the first and falls in the second, each a slow decision.
+* in the first and falls in the second, each a slow decision. The margin
+* is taken to ARM's fall at the grid, the edge that precharges the
+* arbiters.
 
 let dt[0] = t15 + 0.1*step
 let dt[1] = t15 - 0.1*step
@@ -233,7 +240,7 @@ end
 alter @VSTART[pwl] = start_points
 alter @VSTOP[pwl] = stop_points
 
-save stop q00 q01 q02 q03 q10 q11 q12 q13 q20 q21 q22 q23
+save stop xcore.arm q00 q01 q02 q03 q10 q11 q12 q13 q20 q21 q22 q23
 + q30 q31 q32 q33 q40 q41 q42 q43 q50 q51 q52 q53
 let t_end = t_clk0 + t_period + t_read + 10p
 tran 5p $&t_end
@@ -268,7 +275,8 @@ while n < 2
       let settle = max(settle, entry)
     end
   end
-  let margin[n] = clk_rise + t_high - settle
+  meas tran arm_fall when v(xcore.arm)=$&half fall=1 td=$&clk_rise
+  let margin[n] = arm_fall - settle
   meas tran level find v(q52) at=$&read
   let decided = 0
   if level > half

@@ -11,11 +11,14 @@
 .param trim_bit3   = {floor(trim_code/8)}
 
 * Conversion timing
+* START and STOP fall no earlier than 3.0 ns, because ARM stays high past
+* CLK's fall and a tap that falls under an arbiter still deciding can
+* stall its decision.
 .param t_period    = 5n
 .param t_high      = 2.4n
 .param start_early = 0.3n
 .param start_late  = 1.0n
-.param fall_early  = 2.5n
+.param fall_early  = 3.0n
 .param fall_late   = 4.0n
 .param t_read      = 4.9n
 

@@ -198,22 +198,29 @@ def settled_since(time, values, start, end, level, band):
     return last
 
 
-def pin_edge(time, values, nominal, level):
-    """First rising crossing of level at or after nominal, within 1 ns."""
-    previous_time = nominal
-    previous_value = value_at(time, values, nominal)
-    if previous_value >= level:
-        raise BenchDataError(f"pin already high at {nominal:.4g} s")
+def crossing(time, values, after, level, rising, within):
+    """First crossing of level in the given direction in (after, after + within]."""
+    previous_time = after
+    previous_value = value_at(time, values, after)
     for now, value in zip(time, values):
-        if now <= nominal:
+        if now <= after:
             continue
-        if now > nominal + 1e-9:
+        if now > after + within:
             break
-        if value >= level:
+        if rising and previous_value < level <= value or \
+                not rising and previous_value > level >= value:
             share = (level - previous_value) / (value - previous_value)
             return previous_time + share * (now - previous_time)
         previous_time, previous_value = now, value
-    raise BenchDataError(f"no rising edge within 1 ns of {nominal:.4g} s")
+    edge = "rising" if rising else "falling"
+    raise BenchDataError(f"no {edge} edge within {within * 1e9:.3g} ns of {after:.4g} s")
+
+
+def pin_edge(time, values, nominal, level):
+    """First rising crossing of level at or after nominal, within 1 ns."""
+    if value_at(time, values, nominal) >= level:
+        raise BenchDataError(f"pin already high at {nominal:.4g} s")
+    return crossing(time, values, nominal, level, True, 1e-9)
 
 
 def read_code(time, columns, when, vdd, bits):
@@ -228,7 +235,7 @@ def read_code(time, columns, when, vdd, bits):
 # Benches
 # ------------------------------------------------------------------
 
-def transfer(folder, b_enc_ns, read_ns, high_ns, out=print):
+def transfer(folder, b_enc_ns, read_ns, period_ns, out=print):
     thresholds = read_thresholds(os.path.join(folder, "thresholds.txt"))
     conversions = read_conversions(os.path.join(folder, "conversions.txt"))
     time, columns = read_wave(os.path.join(folder, "wave.dat"))
@@ -256,6 +263,8 @@ def transfer(folder, b_enc_ns, read_ns, high_ns, out=print):
     decisions = []
     start_pin = vector(columns, "start")
     stop_pin = vector(columns, "stop")
+    arm = vector(columns, "arm")
+    period = period_ns * 1e-9
     for index, row in enumerate(conversions):
         clk, stop = row["clk_s"], row["stop_s"]
         if stop >= 0:
@@ -284,11 +293,14 @@ def transfer(folder, b_enc_ns, read_ns, high_ns, out=print):
                 since = settled_since(time, values, stop, read_at, level, band)
                 settle = read_at if since is None else max(settle, since)
             valid.append((settle - stop) * 1e9 + b_enc_ns)
-            decisions.append(clk + high_ns * 1e-9 - settle)
+            arm_fall = crossing(time, arm, clk, vdd / 2, False, period)
+            decisions.append(arm_fall - settle)
 
+        # An armed arbiter with a tap still high decides at once, so rest
+        # is due at the next ARM rise, ahead of the next START.
         if index + 1 < len(conversions):
-            next_start = pin_edge(time, start_pin, conversions[index + 1]["start_s"], vdd / 2)
-            margins.append(reset_margin(time, columns, row["fall_s"], next_start, vdd, band))
+            next_arm = crossing(time, arm, conversions[index + 1]["clk_s"], vdd / 2, True, period)
+            margins.append(reset_margin(time, columns, row["fall_s"], next_arm, vdd, band))
 
         shown = "-" if settle is None else f"{(settle - stop) * 1e9:.3f}"
         print(f"conversion {int(row['n']):2d}  dt {dt_ps:8.2f} ps  "
@@ -303,11 +315,11 @@ def transfer(folder, b_enc_ns, read_ns, high_ns, out=print):
     out(f"reset_ps = {min(margins) * 1e12:.1f}")
 
 
-def reset_margin(time, columns, fall, next_start, vdd, band):
-    """Time from the last node's return to rest until the next start edge.
+def reset_margin(time, columns, fall, deadline, vdd, band):
+    """Time from the last node's return to rest until the deadline.
 
     The deck names every node that must come to rest rest_low_* or
-    rest_high_*. A node still away from rest at the next start gives a
+    rest_high_*. A node still away from rest at the deadline gives a
     negative margin, measured to the moment it does reach rest.
     """
     latest = fall
@@ -322,11 +334,11 @@ def reset_margin(time, columns, fall, next_start, vdd, band):
         else:
             raise BenchDataError(f"{name}: neither rest_low_ nor rest_high_")
         values = columns[name]
-        since = settled_since(time, values, fall, next_start, level, band)
+        since = settled_since(time, values, fall, deadline, level, band)
         if since is None:
-            since = first_entry(time, values, next_start, level, band)
+            since = first_entry(time, values, deadline, level, band)
         latest = max(latest, since)
-    return next_start - latest
+    return deadline - latest
 
 
 def first_entry(time, values, start, level, band):
@@ -379,8 +391,8 @@ def main(argv):
         return 2
     try:
         if argv[1] == "transfer":
-            b_enc, read_ns, high_ns = timing_constants()
-            transfer(folder, b_enc, read_ns, high_ns)
+            b_enc, read_ns, period_ns = timing_constants()
+            transfer(folder, b_enc, read_ns, period_ns)
         else:
             codes(folder)
     except BenchDataError as error:
@@ -390,7 +402,7 @@ def main(argv):
 
 
 def timing_constants():
-    """B_enc, the code read time and the CLK high time, from drivane.inc."""
+    """B_enc, the code read time and the conversion period, from drivane.inc."""
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "drivane.inc")
     found = {}
     if not os.path.isfile(path):
@@ -402,7 +414,7 @@ def timing_constants():
                 found[fields[1]] = fields[2]
     try:
         return (parse_ns(found["b_enc"]), parse_ns(found["t_read"]),
-                parse_ns(found["t_high"]))
+                parse_ns(found["t_period"]))
     except KeyError as error:
         raise BenchDataError(f"{path}: no .param {error}") from None
 

@@ -204,7 +204,7 @@ alter @VSTART[pwl] = start_points
 alter @VSTOP[pwl] = stop_points
 
 let t_end = t_clk0 + count*t_period
-save vdd vdd#branch valid
+save vdd vdd#branch valid arm
 save xgrid.xa00.outs xgrid.xa00.outp xgrid.xa01.outs xgrid.xa01.outp xgrid.xa02.outs xgrid.xa02.outp xgrid.xa03.outs xgrid.xa03.outp
 save xgrid.xa10.outs xgrid.xa10.outp xgrid.xa11.outs xgrid.xa11.outp xgrid.xa12.outs xgrid.xa12.outp xgrid.xa13.outs xgrid.xa13.outp
 save xgrid.xa20.outs xgrid.xa20.outp xgrid.xa21.outs xgrid.xa21.outp xgrid.xa22.outs xgrid.xa22.outp xgrid.xa23.outs xgrid.xa23.outp
@@ -286,7 +286,7 @@ let rest_high_a53_outs = v(xgrid.xa53.outs)
 let rest_high_a53_outp = v(xgrid.xa53.outp)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.dat vdd start stop code0 code1 code2 code3 neg q00 q11 q22 q33 q10 q21 q32 q43
+wrdata wave.dat vdd arm start stop code0 code1 code2 code3 neg q00 q11 q22 q33 q10 q21 q32 q43
 + q20 q31 q42 q53 q30 q41 q52 q23
 + rest_low_s0 rest_low_s1 rest_low_s2 rest_low_s3 rest_low_s4 rest_low_s5 rest_low_p0 rest_low_p1 rest_low_p2 rest_low_p3
 + rest_high_a00_outs rest_high_a00_outp rest_high_a01_outs rest_high_a01_outp rest_high_a02_outs rest_high_a02_outp rest_high_a03_outs rest_high_a03_outp

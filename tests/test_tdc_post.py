@@ -13,8 +13,10 @@ import tdc_post  # noqa: E402
 VDD = 1.8
 B_ENC = 1.5
 READ_NS = 4.9
-HIGH_NS = 2.4
+PERIOD_NS = 5.0
 PERIOD = 5e-9
+FALL = 3.0e-9
+ARM_RISE = 0.2e-9
 STEP = 1e-12
 
 
@@ -70,11 +72,13 @@ def edges(initial, changes, rise=20e-12):
 
 
 def write_transfer(folder, conversions, table, codes_read, settle, rest_low_ns=0.3,
-                   rest_high_ns=0.2):
+                   rest_high_ns=0.2, arm_fall_ns=3.3):
     """Two or more conversions with a known settling time of Q and known rests.
 
     settle[n] is the time after STOP at which the last used Q of
-    conversion n moves to its new level.
+    conversion n moves to its new level. ARM rises 0.2 ns and falls
+    arm_fall_ns after each period's start, each crossing half supply
+    10 ps into its edge.
     """
     count = len(conversions)
     end = count * PERIOD + 2e-9
@@ -87,7 +91,7 @@ def write_transfer(folder, conversions, table, codes_read, settle, rest_low_ns=0
             clk = n * PERIOD
             start = clk + 0.5e-9
             stop = start + dt_ps * 1e-12 if dt_ps is not None else -1
-            fall = clk + 2.6e-9
+            fall = clk + FALL
             dt = dt_ps * 1e-12 if dt_ps is not None else 0.0
             handle.write(f"{n} {clk} {start} {stop} {fall} {dt} {fixed}\n")
 
@@ -113,17 +117,22 @@ def write_transfer(folder, conversions, table, codes_read, settle, rest_low_ns=0
     start_edges, stop_edges = [], []
     for n, (dt_ps, _) in enumerate(conversions):
         start = n * PERIOD + 0.5e-9
-        start_edges += [(start, VDD), (n * PERIOD + 2.6e-9, 0.0)]
+        start_edges += [(start, VDD), (n * PERIOD + FALL, 0.0)]
         if dt_ps is not None:
-            stop_edges += [(start + dt_ps * 1e-12, VDD), (n * PERIOD + 2.6e-9, 0.0)]
+            stop_edges += [(start + dt_ps * 1e-12, VDD), (n * PERIOD + FALL, 0.0)]
     columns["start"] = ramp(edges(0.0, start_edges, rise=40e-12), time)
     columns["stop"] = ramp(edges(0.0, stop_edges, rise=40e-12), time)
+
+    arm_edges = []
+    for n in range(count + 1):
+        arm_edges += [(n * PERIOD + ARM_RISE, VDD), (n * PERIOD + arm_fall_ns * 1e-9, 0.0)]
+    columns["arm"] = ramp(edges(0.0, arm_edges), time)
 
     low, high = [], []
     for n in range(count):
         clk = n * PERIOD
-        low += [(clk + 0.6e-9, VDD), (clk + 2.6e-9 + rest_low_ns * 1e-9, 0.0)]
-        high += [(clk + 0.8e-9, 0.0), (clk + 2.6e-9 + rest_high_ns * 1e-9, VDD)]
+        low += [(clk + 0.6e-9, VDD), (clk + FALL + rest_low_ns * 1e-9, 0.0)]
+        high += [(clk + 0.8e-9, 0.0), (clk + FALL + rest_high_ns * 1e-9, VDD)]
     columns["rest_low_s0"] = ramp(edges(0.0, low), time)
     columns["rest_high_xa00_outp"] = ramp(edges(VDD, high), time)
 
@@ -157,7 +166,7 @@ def both_orders(tmp_path, first, second):
 
 def run_transfer(folder):
     lines = []
-    tdc_post.transfer(str(folder), B_ENC, READ_NS, HIGH_NS, out=lines.append)
+    tdc_post.transfer(str(folder), B_ENC, READ_NS, PERIOD_NS, out=lines.append)
     return figures(lines)
 
 
@@ -225,22 +234,48 @@ def test_valid_time_takes_the_slowest_conversion_in_either_order(tmp_path):
         assert found["valid_ns"][0] == pytest.approx(0.7 + 0.018 + B_ENC, abs=2e-3)
 
 
-def test_decision_margin_is_clk_fall_less_the_last_settling(tmp_path):
+def test_decision_margin_is_arm_fall_less_the_last_settling(tmp_path):
     first, second = both_orders(tmp_path, [0.3e-9, 1.2e-9], [1.2e-9, 0.3e-9])
     # start 0.5 ns, stop pin 20 ps after the nominal stop, settled 18 ps into the edge
     for folder, dt in ((first, 290), (second, 50)):
         found = run_transfer(folder)
         settled = 0.5 + dt * 1e-3 + 0.020 + 1.2 + 0.018
-        assert found["decision_margin_ps"][0] == pytest.approx((2.4 - settled) * 1000, abs=2)
+        assert found["decision_margin_ps"][0] == pytest.approx((3.31 - settled) * 1000, abs=2)
 
 
-def test_reset_margin_is_the_next_start_less_the_last_rest(tmp_path):
+def test_decision_margin_follows_a_later_arm_fall(tmp_path):
+    margins = []
+    for name, arm_fall in (("early", 2.8), ("late", 3.6)):
+        folder = tmp_path / name
+        folder.mkdir()
+        write_transfer(folder, [(50, -1), (290, -1)], ideal(), [2, 14], [0.3e-9] * 2,
+                       arm_fall_ns=arm_fall)
+        margins.append(run_transfer(folder)["decision_margin_ps"][0])
+    assert margins[1] - margins[0] == pytest.approx(800, abs=2)
+
+
+def test_arm_that_never_falls_fails(tmp_path):
+    write_transfer(tmp_path, [(50, -1), (290, -1)], ideal(), [2, 14], [0.3e-9] * 2,
+                   arm_fall_ns=5.5)
+    with pytest.raises(tdc_post.BenchDataError):
+        run_transfer(tmp_path)
+
+
+def test_wave_without_arm_fails(tmp_path):
+    write_transfer(tmp_path, [(50, -1), (290, -1)], ideal(), [2, 14], [0.3e-9] * 2)
+    path = tmp_path / "wave.dat"
+    path.write_text(path.read_text().replace(" arm ", " clk ", 1))
+    with pytest.raises(tdc_post.BenchDataError):
+        run_transfer(tmp_path)
+
+
+def test_reset_margin_is_the_next_arm_rise_less_the_last_rest(tmp_path):
     table = ideal()
     write_transfer(tmp_path, [(50, -1), (290, -1)], table, [2, 14], [0.3e-9, 0.3e-9],
                    rest_low_ns=0.5, rest_high_ns=0.2)
     found = run_transfer(tmp_path)
-    # next start crosses 5.52 ns, tap at rest 2.6 + 0.5 + 0.018 ns
-    assert found["reset_ps"][0] == pytest.approx((5.52 - 3.118) * 1000, abs=2)
+    # next ARM rise crosses 5.21 ns, tap at rest 3.0 + 0.5 + 0.018 ns
+    assert found["reset_ps"][0] == pytest.approx((5.21 - 3.518) * 1000, abs=2)
 
 
 def test_reset_margin_takes_the_slower_node_in_either_order(tmp_path):
@@ -251,16 +286,16 @@ def test_reset_margin_takes_the_slower_node_in_either_order(tmp_path):
         write_transfer(folder, [(50, -1), (290, -1)], ideal(), [2, 14], [0.3e-9] * 2,
                        rest_low_ns=low_ns, rest_high_ns=high_ns)
         margins.append(run_transfer(folder)["reset_ps"][0])
-    assert margins[0] == pytest.approx((5.52 - 3.518) * 1000, abs=2)
+    assert margins[0] == pytest.approx((5.21 - 3.918) * 1000, abs=2)
     assert margins[1] == pytest.approx(margins[0], abs=2)
 
 
 def test_reset_margin_is_negative_when_a_node_is_late(tmp_path):
     table = ideal()
     write_transfer(tmp_path, [(50, -1), (290, -1)], table, [2, 14], [0.3e-9] * 2,
-                   rest_low_ns=3.2)
+                   rest_low_ns=2.5)
     found = run_transfer(tmp_path)
-    assert found["reset_ps"][0] == pytest.approx((5.52 - 5.818) * 1000, abs=2)
+    assert found["reset_ps"][0] == pytest.approx((5.21 - 5.518) * 1000, abs=2)
 
 
 def test_code_errors_count_a_wrong_code_and_fixed_codes(tmp_path):
@@ -440,6 +475,17 @@ def test_pin_edge_is_the_rising_crossing_after_the_nominal_time():
     assert tdc_post.pin_edge(time, values, 0.98e-9, VDD / 2) == pytest.approx(1.02e-9, abs=0.1e-12)
     with pytest.raises(tdc_post.BenchDataError):
         tdc_post.pin_edge(time, values, 2.2e-9, VDD / 2)
+
+
+def test_crossing_tells_the_rising_from_the_falling_edge():
+    time = [index * STEP for index in range(3001)]
+    values = ramp(edges(0.0, [(1.0e-9, VDD), (2.0e-9, 0.0)], rise=40e-12), time)
+    assert tdc_post.crossing(time, values, 0.5e-9, VDD / 2, True, 2e-9) == pytest.approx(
+        1.02e-9, abs=0.1e-12)
+    assert tdc_post.crossing(time, values, 0.5e-9, VDD / 2, False, 2e-9) == pytest.approx(
+        2.02e-9, abs=0.1e-12)
+    with pytest.raises(tdc_post.BenchDataError):
+        tdc_post.crossing(time, values, 0.5e-9, VDD / 2, False, 1e-9)
 
 
 def test_wave_without_rest_nodes_fails(tmp_path):
