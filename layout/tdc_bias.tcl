@@ -12,14 +12,13 @@ if {[info exists env(CELL)]} {set top $env(CELL)} else {set top tdc_bias}
 
 # Trim unit, as in the schematic
 #                      value
-set unit_width         8
+set unit_width         4
 set unit_length        2
 
 # Fingers
 #                      value
 set pmos_finger        24
 set switch_finger      4
-set resistor_segments  5
 
 # Spacing
 #                      value
@@ -248,6 +247,30 @@ proc trim_row {} {
     gate_bus $active_gates $unit_length $pad_y
 }
 
+# A switch source drops through the tracks on metal1, so it must not
+# share a column with a trim-row drain that rises to a higher track.
+proc clear_of_drains {x} {
+    global connections first_track contact_inset
+    set drains {}
+    foreach net [array names connections] {
+        foreach point $connections($net) {
+            lassign $point column from
+            if {$from < $first_track} {lappend drains $column}
+        }
+    }
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach column $drains {
+            if {abs($column - ($x + $contact_inset)) < 0.6} {
+                set x [expr {$x + 0.1}]
+                set moved 1
+            }
+        }
+    }
+    return $x
+}
+
 # Drain columns up to their tracks
 proc tracks {width} {
     global tracks connections first_track track_pitch track_width track_y
@@ -255,6 +278,25 @@ proc tracks {width} {
     foreach net $tracks {
         set track_y($net) [expr {$first_track + $k * $track_pitch}]
         incr k
+    }
+
+    # columns of two nets that would overlap on metal1
+    set spans {}
+    foreach net $tracks {
+        foreach point $connections($net) {
+            lassign $point x from
+            set y $track_y($net)
+            lappend spans [list $net $x [expr {min($from, $y) - 0.2}] [expr {max($from, $y) + 0.2}]]
+        }
+    }
+    foreach a $spans {
+        foreach b $spans {
+            lassign $a net_a x_a low_a high_a
+            lassign $b net_b x_b low_b high_b
+            if {$net_a ne $net_b && abs($x_a - $x_b) < 0.5 && $low_a < $high_b && $low_b < $high_a} {
+                error "columns of $net_a and $net_b overlap at x = $x_a"
+            }
+        }
     }
     foreach net $tracks {
         set y $track_y($net)
@@ -278,12 +320,26 @@ proc tracks {width} {
 # Reference resistor
 # ------------------------------------------------------------------
 
-# Series segments between two dummy strips
+# Series segments between two dummy strips. The segments are read in
+# schematic order, and their count must be odd so that the reference end
+# lands at the bottom.
 proc resistor {x_left} {
-    global resistor_segments resistor_bottom supply_bottom resistor_pad connections
-    set name [lindex [of_kind res_high_po] 0]
-    set w [size $name w]
-    set l [format %.3f [expr {[size $name l] / $resistor_segments}]]
+    global resistor_bottom supply_bottom resistor_pad connections
+    set names [lsort -dictionary [of_kind res_high_po]]
+    set resistor_segments [llength $names]
+    if {$resistor_segments % 2 == 0} {error "$resistor_segments resistor segments, an odd count is needed"}
+    set first [lindex $names 0]
+    set w [size $first w]
+    set l [size $first l]
+    foreach name $names {
+        if {[size $name w] != $w || [size $name l] != $l} {error "X$name: resistor segments differ in size"}
+    }
+    set previous VDD
+    foreach name $names {
+        if {[pin $name 0] ne $previous} {error "X$name: segments are not in series from VDD"}
+        set previous [pin $name 1]
+    }
+    set name [lindex $names end]
     set strips [expr {$resistor_segments + 2}]
     set cell [generator_cell res_high_po_0p35 [list w $w l $l nx $strips guard 0]]
     lassign [bbox $cell] x1 y1 x2 y2
@@ -352,6 +408,7 @@ proc switches {x} {
         set gate_xs {}
         set first {}
         for {set f 0} {$f < $fingers} {incr f} {
+            set x [clear_of_drains $x]
             set box [place_device $cell [expr {$x + $half}] $switch_bottom]
             lassign $box x1 y1 x2 y2
             lassign [columns $box $l] source drain
