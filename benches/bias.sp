@@ -20,6 +20,7 @@ Xrep  drain vbn 0 0 sky130_fd_pr__nfet_01v8 W=6.6 L=0.5 ad=1.914 as=1.914 pd=13.
 .control
 let current = vector(16)
 let gate = vector(16)
+let supply = vector(16)
 let code = 0
 while code < 16
   let w0 = code - 2*floor(code/2)
@@ -34,12 +35,14 @@ while code < 16
   op
   let current[code] = -i(vdrain)
   let gate[code] = v(vbn)
+  let supply[code] = -i(vsup)
   let code = code + 1
 end
 
 let nominal = current[8]
 let i_nom_ua = nominal*1e6
 let vbn_v = gate[8]
+let i_supply_ua = supply[11]*1e6
 let trim_lo = current[0]/nominal
 let trim_hi = current[15]/nominal
 let steps = (current[1,15] - current[0,14])/nominal*100
@@ -51,6 +54,7 @@ echo "trim_hi = $&trim_hi"
 echo "trim_step_min_pct = $&trim_step_min_pct"
 echo "trim_step_max_pct = $&trim_step_max_pct"
 echo "vbn_v = $&vbn_v"
+echo "i_supply_ua = $&i_supply_ua"
 .endc
 
 .end
