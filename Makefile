@@ -6,7 +6,7 @@ PYTHON  ?= python3
 BUILD   := build
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: all layout test signoff records record-transfer record-mismatch record-trim record-jitter plots clean
+.PHONY: all layout test signoff records record-transfer record-mismatch record-trim record-jitter record-power plots clean
 
 all: $(BUILD)/tdc_ctrl_cosim.so layout
 
@@ -99,7 +99,7 @@ RECORDS_CONFIG := signoff/records/drivane_records.toml
 SIGNOFF_VALUES ?= $(BUILD)/signoff/drivane/spec/values.csv
 RUN            ?= unnamed run
 
-records: record-transfer record-mismatch record-trim record-jitter
+records: record-transfer record-mismatch record-trim record-jitter record-power
 
 record-transfer: all
 	signoff sim $(RECORDS_CONFIG) model_record --out $(RECORDS)/transfer
@@ -112,6 +112,9 @@ record-trim: all
 
 record-jitter: all
 	signoff sim $(RECORDS_CONFIG) jitter --out $(RECORDS)/jitter
+
+record-power: all
+	signoff sim $(RECORDS_CONFIG) power --corner tt --out $(RECORDS)/power
 
 plots:
 	$(PYTHON) doc/plot_datasheet.py $(SIGNOFF_VALUES) $(RECORDS) doc --run "$(RUN)"
