@@ -14,6 +14,7 @@ Drivane ARM buffer: delay from CLK into the arbiter grid
 * ------------------------------------------------------------------
 
 VDD    vdd        0 {vdd}
+VARM   vdd_arm    0 {vdd}
 VCLK   clk_source 0 PULSE(0 {vdd} 0.2n {t_edge} {t_edge} {t_high-t_edge} {t_period})
 RCLK   clk_source clk {r_source}
 
@@ -21,7 +22,9 @@ RCLK   clk_source clk {r_source}
 * Buffer and its load
 * ------------------------------------------------------------------
 
-XARM   vdd 0 clk arm tdc_arm
+* The buffer has a supply of its own, so that its power is read apart
+* from the grid's.
+XARM   vdd_arm 0 clk arm tdc_arm
 
 * The taps are low while ARM rises, as between conversions.
 XGRID  vdd 0 arm 0 0 0 0 0 0 0 0 0 0
@@ -38,12 +41,13 @@ CWIRE  arm 0 125f
 * ------------------------------------------------------------------
 
 .control
-save vdd clk arm
-tran 1p 3n
+save vdd clk arm varm#branch
+tran 5p 5.6n
 let half = v(vdd)[0]/2
 let low  = 0.1*v(vdd)[0]
 let high = 0.9*v(vdd)[0]
 
+* ARM rises with CLK
 meas tran tclk when v(clk)=$&half rise=1
 meas tran tarm when v(arm)=$&half rise=1
 meas tran tlow when v(arm)=$&low rise=1
@@ -53,10 +57,26 @@ let arm_rise_ps = (thigh - tlow)*1e12
 echo "arm_delay_ps = $&arm_delay_ps"
 echo "arm_rise_ps = $&arm_rise_ps"
 
+* ARM is held high for a hold time after CLK falls, and is then low until
+* ARM rises again with the next CLK edge, which is the arbiters' precharge.
 meas tran tclk_fall when v(clk)=$&half fall=1
 meas tran tarm_fall when v(arm)=$&half fall=1
-let arm_fall_delay_ps = (tarm_fall - tclk_fall)*1e12
-echo "arm_fall_delay_ps = $&arm_fall_delay_ps"
+meas tran tfall_high when v(arm)=$&high fall=1
+meas tran tfall_low when v(arm)=$&low fall=1
+meas tran tarm_next when v(arm)=$&half rise=2
+let arm_hold_ps = (tarm_fall - tclk_fall)*1e12
+let arm_fall_ps = (tfall_low - tfall_high)*1e12
+let arm_low_ps = (tarm_next - tarm_fall)*1e12
+echo "arm_hold_ps = $&arm_hold_ps"
+echo "arm_fall_ps = $&arm_fall_ps"
+echo "arm_low_ps = $&arm_low_ps"
+
+* Power of the buffer alone, over one period of CLK from its first edge,
+* its load's charge included
+meas tran tclk_next when v(clk)=$&half rise=2
+meas tran arm_current avg i(varm) from=$&tclk to=$&tclk_next
+let arm_power_mw = -arm_current*v(vdd)[0]*1e3
+echo "arm_power_mw = $&arm_power_mw"
 .endc
 
 .end

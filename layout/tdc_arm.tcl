@@ -9,23 +9,36 @@ set devices [read_devices spice/tdc_arm.spice]
 # Floor plan
 # ------------------------------------------------------------------
 
-# Two inverters side by side between a VSS rail at the bottom and a VDD
-# rail at the top: the output stage on the left, over the grid's ARM
-# spine, and the first stage on the right, where CLK arrives. Each device
-# is folded into fingers of at most the finger width below. Gate contacts
-# alternate above and below the fingers and are joined by local
-# interconnect bars, tied together by a column at each side of the stage.
-# Drains rise or fall on metal1 to the output strap between the NMOS and
-# PMOS rows, and sources run straight to their rail.
+# One row of NMOS over a VSS rail at the bottom and one row of PMOS under
+# a VDD rail at the top. The output stage stands on the left, over the
+# grid's ARM spine. Its devices are folded into fingers of at most the
+# finger width below, and its gate contacts, which alternate above and
+# below the fingers, are joined by local interconnect bars tied together
+# by a column at each side. Its drains rise or fall on metal1 to the ARM
+# strap between the rows, and its sources run straight to their rail.
+#
+# The logic right of it is packed with one tie column to each gate:
+# from left to right the NOR's clkd half (MN3, MP3), its tie, the NOR's
+# CLK half (MN1, MP1), the CLK tie that it shares with the first delay
+# inverter (MNA, MPA), the tie of the second delay inverter, and that
+# inverter (MNB, MPB). mid runs on the strap to the output stage's right
+# tie, nor on metal2 over the PMOS row from MP3's middle column to MP1's,
+# d1 on the strap to the second inverter's tie, and clkd back on metal2
+# over the NMOS row. CLK arrives on metal2 over the PMOS row at the right
+# edge.
+#
+# The finger widths are 1.8 um and 3.6 um, so that the output stage takes
+# 10 fingers and leaves room for the logic in the gap between the grid's
+# P1 and P2 tap bridges.
 
 # Finger widths and spacing
 #                    value
-set nfet_finger      1.00
-set pfet_finger      2.00
+set nfet_finger      1.80
+set pfet_finger      3.60
 set contact_offset   0.175
 set tie_offset       0.45
-set stage_gap        0.60
 set margin           0.40
+set edge_margin      0.60
 
 # Vertical spacing
 #                    value
@@ -40,10 +53,12 @@ set well_enclosure   0.60
 # Devices
 # ------------------------------------------------------------------
 
-# Finger count and width of a device, from its total width
+# Finger count and width of a device, from its total width (a width
+# written as an integer in the schematic is taken as real, so that 18 um
+# in 12 fingers is 1.5 um and not 18 / 12 = 1)
 proc fingers {name} {
     global devices nfet_finger pfet_finger
-    set w [dict get $devices $name w]
+    set w [expr {double([dict get $devices $name w])}]
     set limit [expr {[string match nfet* [dict get $devices $name kind]] ? $nfet_finger : $pfet_finger}]
     set count [expr {int(ceil($w / $limit - 1e-6))}]
     return [list $count [expr {round($w / $count * 200) / 200.0}]]
@@ -77,14 +92,13 @@ proc device {name x y} {
     place_cell $cell $x $y
 }
 
-# Gate bars above and below the fingers, out to the tie columns
-proc gate_bars {name x y span} {
+# Gate bars above and below the fingers, from x1 to x2
+proc gate_bars {name y x1 x2} {
     global bar_inner bar_outer
     lassign [fingers $name] count w
-    set reach [expr {$span + 0.115}]
     foreach way {1 -1} {
-        rect li [expr {$x - $reach}] [expr {$y + $way * ($w / 2 + $bar_inner)}] \
-                [expr {$x + $reach}] [expr {$y + $way * ($w / 2 + $bar_outer)}]
+        rect li $x1 [expr {$y + $way * ($w / 2 + $bar_inner)}] \
+                $x2 [expr {$y + $way * ($w / 2 + $bar_outer)}]
     }
 }
 
@@ -93,8 +107,51 @@ proc metal_contact {x y} {
     pad m1 $x $y 0.23 0.29
 }
 
+# Row of a device: its centre height and the height of its rail
+proc row {name} {
+    global devices y_n y_p rail_height top
+    if {[string match nfet* [dict get $devices $name kind]]} {
+        return [list $y_n [expr {$rail_height / 2}]]
+    }
+    return [list $y_p [expr {$top - $rail_height / 2}]]
+}
+
+# A device's columns on metal1: to the strap between the rows, to the
+# device's rail, or over the contacts only (local), one word a column.
+# The words are written for the finger counts of today's sizes, so a
+# size that changes a device's count stops the script here rather than
+# showing up later as an LVS mismatch.
+proc columns {name x ends} {
+    global strap_low strap_high y_p
+    lassign [row $name] y rail
+    lassign [fingers $name] count w
+    if {[llength $ends] != $count + 1} {
+        error "$name has [expr {$count + 1}] columns, and [llength $ends] are routed"
+    }
+    set k 0
+    foreach end $ends {
+        set column [column $name $x $k]
+        switch $end {
+            strap {set to [expr {$y < $y_p ? $strap_low : $strap_high}]}
+            rail  {set to $rail}
+            local {set to [expr {$y + $w / 2}]}
+        }
+        rect m1 [expr {$column - 0.115}] [expr {$y - ($end eq "local" ? $w / 2 : 0)}] \
+                [expr {$column + 0.115}] $to
+        incr k
+    }
+}
+
+# Tie column from the lowest gate bar of an NMOS to the highest of a PMOS
+proc tie {x nmos pmos} {
+    global y_n y_p bar_outer
+    set low [expr {$y_n - [lindex [fingers $nmos] 1] / 2 - $bar_outer}]
+    set high [expr {$y_p + [lindex [fingers $pmos] 1] / 2 + $bar_outer}]
+    rect li [expr {$x - 0.115}] $low [expr {$x + 0.115}] $high
+}
+
 # ------------------------------------------------------------------
-# Stage: NMOS and PMOS on one input, drains on one strap
+# Output stage: NMOS and PMOS on one input, drains on one strap
 # ------------------------------------------------------------------
 
 proc stage {nmos pmos x} {
@@ -102,35 +159,48 @@ proc stage {nmos pmos x} {
     set span [expr {max([half_span $nmos], [half_span $pmos]) + $tie_offset}]
     device $nmos $x $y_n
     device $pmos $x $y_p
-    gate_bars $nmos $x $y_n $span
-    gate_bars $pmos $x $y_p $span
-
-    # tie columns at both sides
-    set n_low [expr {$y_n - [lindex [fingers $nmos] 1] / 2 - $bar_outer}]
-    set p_high [expr {$y_p + [lindex [fingers $pmos] 1] / 2 + $bar_outer}]
-    foreach way {-1 1} {
-        set tie [expr {$x + $way * $span}]
-        rect li [expr {$tie - 0.115}] $n_low [expr {$tie + 0.115}] $p_high
+    foreach name [list $nmos $pmos] {
+        lassign [row $name] y
+        gate_bars $name $y [expr {$x - $span - 0.115}] [expr {$x + $span + 0.115}]
+        lassign [fingers $name] count
+        set ends {}
+        for {set k 0} {$k <= $count} {incr k} {lappend ends [expr {$k % 2 ? "rail" : "strap"}]}
+        columns $name $x $ends
     }
-
-    # drains to the strap, sources to the rails
+    foreach way {-1 1} {tie [expr {$x + $way * $span}] $nmos $pmos}
     set drains {}
-    foreach {name y rail} [list $nmos $y_n [expr {$rail_height / 2}] $pmos $y_p [expr {$top - $rail_height / 2}]] {
-        lassign [fingers $name] count w
-        for {set k 0} {$k <= $count} {incr k} {
-            set column [column $name $x $k]
-            if {$k % 2 == 0} {
-                set end [expr {$y < $y_p ? $strap_low : $strap_high}]
-                lappend drains $column
-            } else {
-                set end $rail
-            }
-            rect m1 [expr {$column - 0.115}] $y [expr {$column + 0.115}] $end
-        }
-    }
+    lassign [fingers $nmos] count
+    for {set k 0} {$k <= $count} {incr k 2} {lappend drains [column $nmos $x $k]}
     rect m1 [expr {[tcl::mathfunc::min {*}$drains] - 0.115}] $strap_low \
             [expr {[tcl::mathfunc::max {*}$drains] + 0.115}] $strap_high
     return [list [expr {$x - $span}] [expr {$x + $span}]]
+}
+
+# ------------------------------------------------------------------
+# Logic: one NMOS and one PMOS on a gate, one tie column at one side
+# ------------------------------------------------------------------
+
+# The pair is centred at x, and its gate bars reach the tie at x_tie.
+# nends and pends give each device's columns, as for columns.
+proc pair {nmos pmos x x_tie nends pends} {
+    global y_n y_p
+    device $nmos $x $y_n
+    device $pmos $x $y_p
+    foreach name [list $nmos $pmos] ends [list $nends $pends] {
+        lassign [row $name] y
+        set reach [expr {[half_span $name] - [pitch $name] / 2 + 0.165}]
+        if {$x_tie < $x} {
+            gate_bars $name $y [expr {$x_tie - 0.115}] [expr {$x + $reach}]
+        } else {
+            gate_bars $name $y [expr {$x - $reach}] [expr {$x_tie + 0.115}]
+        }
+        columns $name $x $ends
+    }
+}
+
+# Half width of a pair: its widest device to its outer column
+proc pair_span {nmos pmos} {
+    return [expr {max([half_span $nmos], [half_span $pmos])}]
 }
 
 # ------------------------------------------------------------------
@@ -140,8 +210,16 @@ proc stage {nmos pmos x} {
 edit_cell tdc_arm
 
 # rows from the bottom up
-set n_width [expr {max([lindex [fingers MN1] 1], [lindex [fingers MN2] 1])}]
-set p_width [expr {max([lindex [fingers MP1] 1], [lindex [fingers MP2] 1])}]
+set n_width 0
+set p_width 0
+foreach name [dict keys $devices] {
+    set w [lindex [fingers $name] 1]
+    if {[string match nfet* [dict get $devices $name kind]]} {
+        set n_width [expr {max($n_width, $w)}]
+    } else {
+        set p_width [expr {max($p_width, $w)}]
+    }
+}
 set y_n [expr {0.65 + $bar_outer + $n_width / 2}]
 set strap_low [expr {$y_n + $n_width / 2 + $strap_clearance}]
 set strap_high [expr {$strap_low + $strap_height}]
@@ -150,24 +228,63 @@ set y_p [expr {$p_bottom + $p_width / 2}]
 set top [expr {ceil(($y_p + $p_width / 2 + $bar_outer + 0.17 + 0.405) * 100) / 100.0}]
 set strap_mid [expr {($strap_low + $strap_high) / 2}]
 
-# output stage on the left, first stage on the right
+# output stage on the left
 set span_out [expr {max([half_span MN2], [half_span MP2]) + $tie_offset}]
-set span_in [expr {max([half_span MN1], [half_span MP1]) + $tie_offset}]
 set x_out [expr {$margin + $span_out}]
-set x_in [expr {$x_out + $span_out + $stage_gap + $span_in}]
 lassign [stage MN2 MP2 $x_out] out_left out_right
-lassign [stage MN1 MP1 $x_in] in_left in_right
-set width [expr {$in_right + $margin}]
 
-# mid: first stage's strap onto the output stage's right tie
-rect m1 [expr {$out_right - 0.115}] $strap_low [column MN1 $x_in 0] $strap_high
+# NOR, clkd half: mid and VSS below, VDD and nor (the PMOS's middle
+# column) above, tie on its right
+set x_clkd [expr {$out_right + $tie_offset + [pair_span MN3 MP3]}]
+set tie_clkd [expr {$x_clkd + [pair_span MN3 MP3] + $tie_offset}]
+pair MN3 MP3 $x_clkd $tie_clkd {strap rail} {rail local rail}
+tie $tie_clkd MN3 MP3
+
+# NOR, CLK half: mid on the outer columns, nor on the PMOS's middle column
+set x_clk [expr {$tie_clkd + $tie_offset + [pair_span MN1 MP1]}]
+set tie_clk [expr {$x_clk + [pair_span MN1 MP1] + $tie_offset}]
+pair MN1 MP1 $x_clk $tie_clk {strap rail strap} {strap local strap}
+tie $tie_clk MN1 MP1
+
+# first delay inverter on the same CLK tie, d1 on its right columns
+set x_a [expr {$tie_clk + $tie_offset + [pair_span MNA MPA]}]
+pair MNA MPA $x_a $tie_clk {rail strap} {rail strap}
+
+# second delay inverter, tie on its left, clkd on its right columns
+set tie_b [expr {$x_a + [pair_span MNA MPA] + $tie_offset}]
+set x_b [expr {$tie_b + $tie_offset + [pair_span MNB MPB]}]
+pair MNB MPB $x_b $tie_b {rail strap} {rail strap}
+tie $tie_b MNB MPB
+set width [expr {$x_b + [pair_span MNB MPB] + $edge_margin}]
+
+# mid: the NOR's drains on the strap, onto the output stage's right tie
+set mid_right [tcl::mathfunc::max [column MN1 $x_clk 2] [column MP1 $x_clk 2]]
+rect m1 [expr {$out_right - 0.115}] $strap_low [expr {$mid_right + 0.115}] $strap_high
 metal_contact $out_right $strap_mid
 
-# CLK: onto the first stage's right tie, out on metal2 at the right edge
-metal_contact $in_right $strap_mid
-via1 $in_right $strap_mid v h
-rect m2 $in_right [expr {$strap_mid - 0.13}] $width [expr {$strap_mid + 0.13}]
-label_on m2 [expr {$width - 0.2}] $strap_mid CLK
+# nor: MP3's middle column to MP1's, over the columns between on metal2
+foreach x [list [column MP3 $x_clkd 1] [column MP1 $x_clk 1]] {via1 $x $y_p v h}
+rect m2 [column MP3 $x_clkd 1] [expr {$y_p - 0.13}] [column MP1 $x_clk 1] [expr {$y_p + 0.13}]
+
+# d1: the first inverter's drains on the strap, onto the second's tie
+set d1_left [tcl::mathfunc::min [column MNA $x_a 1] [column MPA $x_a 1]]
+rect m1 [expr {$d1_left - 0.115}] $strap_low [expr {$tie_b + 0.115}] $strap_high
+metal_contact $tie_b $strap_mid
+
+# clkd: the second inverter's drains on the strap, back over the NMOS row
+# on metal2 to the clkd tie
+set x_clkd_out [column MNB $x_b 1]
+rect m1 [expr {[column MNB $x_b 1] - 0.115}] $strap_low [expr {[column MPB $x_b 1] + 0.115}] $strap_high
+via1 $x_clkd_out $y_n v h
+metal_contact $tie_clkd $y_n
+via1 $tie_clkd $y_n v h
+rect m2 $tie_clkd [expr {$y_n - 0.13}] $x_clkd_out [expr {$y_n + 0.13}]
+
+# CLK: onto the shared tie over the PMOS row, out on metal2 at the right edge
+metal_contact $tie_clk $y_p
+via1 $tie_clk $y_p v h
+rect m2 $tie_clk [expr {$y_p - 0.13}] $width [expr {$y_p + 0.13}]
+label_on m2 [expr {$width - 0.2}] $y_p CLK
 
 # ARM: three stacks from the output strap up to metal4, then down to the
 # bottom edge over the grid's spine
@@ -196,6 +313,8 @@ rect mcon 0.30 [expr {$bottom + 0.155}] [expr {$width - 0.30}] [expr {$top - 0.1
 rect nwell 0 [expr {$p_bottom - $well_enclosure}] $width [expr {$top + 0.2}]
 label_on m1 0.4 [expr {$rail_height / 2}] VSS
 label_on m1 0.4 [expr {$top - $rail_height / 2}] VDD
+
+puts "tdc_arm: [format %.2f $width] x [format %.2f [expr {$top + 0.2}]] um"
 
 load tdc_arm -silent
 select top cell
