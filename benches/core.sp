@@ -14,7 +14,6 @@ Drivane core: decision margin of the drawn core
 .csparam t_period   = {t_period}
 .csparam t_read     = {t_read}
 .csparam start_late = {start_late}
-.csparam fall_early = {fall_early}
 .csparam fall_late  = {fall_late}
 .csparam t_edge     = {t_edge}
 
@@ -161,16 +160,16 @@ echo "step_ps = $&step_ps"
 * The taps predict T15 only up to the arbiter's own offset, which is
 * about as large as the 0.1 LSB the margin is taken at. Four conversions
 * halve a 16 ps window about the prediction down to 1 ps, and a window
-* that never moves at one end stops the bench. Q52 is read at the
-* earliest fall of START, once ARM has fallen and the latch holds what
-* the arbiter decided while ARM was high.
+* that never moves at one end stops the bench. Q52 is read at the late
+* end of START's fall window, once ARM has fallen and the latch holds
+* what the arbiter decided while ARM was high.
 
 save q52 xcore.arm
 let lower = predicted - 8p
 let upper = predicted + 8p
 let lower_moved = 0
 let upper_moved = 0
-let t_end = t_clk0 + fall_early
+let t_end = t_clk0 + fall_late
 let k = 0
 while k < 4
   let trial = (lower + upper)/2
