@@ -27,7 +27,7 @@ RSTOP  stop_source  stop  {r_source}
 .control
 save vdd start stop s0 s1 s2 s3 s4 s5
 + p0 p1 p2 p3
-tran 5p 3n
+tran 5p 2.5n
 let half = v(vdd)[0]/2
 
 * rising taps

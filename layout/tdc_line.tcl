@@ -28,14 +28,14 @@ set stage_count(stop)  4
 # the top. The NMOS hang from one line and the PMOS stand on another, and
 # their gates meet on poly bars in the gap between. The columns follow
 # the signal: starver under the reset device (A), switch (B), fast
-# inverter (C) and the two tap inverters (D, E). Each column is
-# right-aligned on its drain column, and the tap leaves from the last
-# one at a fixed place in the stage.
+# inverter (C), the fast node's reset pull-down (K) and the two tap
+# inverters (D, E). Each column is right-aligned on its drain column,
+# and the tap leaves from the last one at a fixed place in the stage.
 #
 # The stop line sets its stages side by side at the grid's column pitch,
 # the start line stacks them at the grid's row pitch, both in the same
-# orientation. VBN, rst and the hop from each fast node to the next stage
-# are metal2 along the line. A hop runs from the output pin down and
+# orientation. VBN, rst, clr and the hop from each fast node to the next
+# stage are metal2 along the line. A hop runs from the output pin down and
 # left (start) or right and up (stop), and the pins sit 1.525 um further
 # apart in x than in y, so that the hop has the same length in both
 # lines. The start stage's added loads stand in a strip on its left, away
@@ -52,12 +52,14 @@ set rail_height        0.48
 set nfet_finger        3.00
 set nmos_top           4.10
 set bar_low            4.45
+set clr_bar            4.85
 set vbn_pin            5.15
 set well_bottom        5.30
 set rst_pin            5.85
 set bar_high           5.95
 set pmos_bottom        6.30
 set pfet_finger        3.50
+set clr_pin            6.55
 set tap_pin            10.30
 set stage_height       11.30
 
@@ -74,6 +76,7 @@ set contact_offset     0.175
 #                      value
 set load_pickup        2.00
 set node_pickup        3.00
+set clear_pickup       7.00
 set launch_pickup      8.00
 set reset_pickup       9.00
 set strap_gap          0.55
@@ -103,10 +106,11 @@ proc is_nmos {table name} {
 # Finger count and width. Every finger is a multiple of 10 nm wide, so
 # that its centre stays on the 5 nm grid. Where W over the count is off
 # that grid, one or two more fingers are tried before the width is
-# rounded, which LVS allows within 1 percent.
+# rounded, which LVS allows within 1 percent. W is read as a real number,
+# because Tcl divides an integer W such as 5 by the count to an integer.
 proc fingers {table name} {
     global nfet_finger pfet_finger
-    set w [dict get $table $name w]
+    set w [expr {double([dict get $table $name w])}]
     set limit [expr {[is_nmos $table $name] ? $nfet_finger : $pfet_finger}]
     set count [expr {int(ceil($w / $limit - 1e-6))}]
     foreach extra {0 1 2} {
@@ -340,19 +344,23 @@ proc held_pair {nname pname x y0} {
 set spans(A) [column_span {B@ R@} [list $line]]
 set spans(B) [column_span {N@ P@}]
 set spans(C) [column_span {FN@ FP@}]
+set spans(K) [column_span {K@}]
 set spans(D) [column_span {TN@_0 TP@_0}]
 set spans(E) [column_span {TN@_1 TP@_1}]
 
 set right(E) $tap_column
 set right(D) [expr {$right(E) - $spans(E) - $column_gap}]
-set right(C) [expr {$right(D) - $spans(D) - $column_gap}]
+set right(K) [expr {$right(D) - $spans(D) - $column_gap}]
+set right(C) [expr {$right(K) - $spans(K) - $column_gap}]
 set right(B) [expr {$right(C) - $spans(C) - $column_gap}]
 set right(A) [expr {$right(B) - $spans(B) - $column_gap}]
 set left(A)  [expr {$right(A) - $spans(A)}]
 
 # Pins in the stage: VBN on the starver bar, rst under the reset device,
-# the switch input left of column B, the output on column C's drain
+# the switch input left of column B, the output on column C's drain, clr
+# left of column K
 set vbn_x    [expr {$left(A) - $contact_inset}]
+set clr_x    [expr {$right(K) - $spans(K) - $contact_inset}]
 set input_x  [expr {$right(B) - $spans(B) - $contact_inset}]
 set output_x $right(C)
 set shift    [expr {$output_x - $input_x - 1.525}]
@@ -391,6 +399,7 @@ set right(DA) [expr {$right(CA) - $spans(CA) - $column_gap}]
 proc stage {s x0 y0} {
     global devices right spans bar_low rst_pin vbn_pin nmos_top tap_pin line
     global vbn_x input_x output_x output_y load_pickup node_pickup
+    global clr_x clr_bar clr_pin
     set y [expr {$y0 + $bar_low}]
     set pins [dict create]
 
@@ -441,6 +450,24 @@ proc stage {s x0 y0} {
     lassign [pair FN$s FP$s [expr {$x0 + $right(C)}] $y0 $spans(C)] contact low high
     gate_hop $column $contact $y
     dict set pins output [list [expr {$x0 + $output_x}] [expr {$y0 + $output_y}] $low $high]
+
+    # reset pull-down, its gate on a bar of its own above the hop to the
+    # tap inverter and its drain strapped to the fast node in metal1
+    set fast [expr {$x0 + $right(C)}]
+    set column [expr {$x0 + $right(K)}]
+    set pulldown [device K$s $column $y0]
+    wire_device $pulldown
+    set strap [expr {$y0 + $nmos_top - min([dict get $devices K$s w], [dict get $devices FN$s w]) / 2}]
+    rect m1 [expr {$fast - 0.115}] [expr {$strap - 0.145}] [expr {$column + 0.115}] [expr {$strap + 0.145}]
+    set clr [expr {$x0 + $clr_x}]
+    set clr_y [expr {$y0 + $clr_bar}]
+    lassign [gates_to $pulldown $clr_y] - last
+    bar [expr {$clr - 0.1}] $last $clr_y
+    poly_contact $clr $clr_y
+    mcon_pad $clr $clr_y
+    rect m1 [expr {$clr - 0.115}] $clr_y [expr {$clr + 0.115}] [expr {$y0 + $clr_pin}]
+    via1 $clr [expr {$y0 + $clr_pin}] h h
+    dict set pins clr [list $clr [expr {$y0 + $clr_pin}]]
 
     # tap inverters
     lassign [pair TN${s}_0 TP${s}_0 [expr {$x0 + $right(D)}] $y0 $spans(D)] contact
@@ -500,21 +527,27 @@ proc row {x1 x2 y0} {
     rect nwell $x1 [expr {$y0 + $well_bottom}] $x2 [expr {$top + 0.2}]
 }
 
-# Input inverter (L1), then the drivers of a0 (L2) and rst (R), whose
-# gates are joined under L2's drain column
+# clr driver (K) and input inverter (L1) on IN, then the drivers of a0
+# (L2) and rst (R), whose gates are joined under L2's drain column
 proc launch {x y0} {
     global bar_low column_gap
     set y [expr {$y0 + $bar_low}]
     set reset [column_span {RN RP}]
     set drive [column_span {LN2 LP2}]
     set first [column_span {LN1 LP1}]
+    set clear [column_span {KN KP}]
     set places(R)  $x
     set places(L2) [expr {$x - $reset - $column_gap}]
     set places(L1) [expr {$places(L2) - $drive - $column_gap}]
+    set places(K)  [expr {$places(L1) - $first - $column_gap}]
+    lassign [pair KN KP $places(K) $y0 $clear] clear_input clear_low clear_high
+    mcon_pad $clear_input $y
+    via1 $clear_input $y h h
     lassign [pair LN1 LP1 $places(L1) $y0 $first] input
     lassign [pair LN2 LP2 $places(L2) $y0 $drive] contact low high
     gate_hop $places(L1) $contact $y
-    set pins [dict create input [list $input $y] a0 [list $places(L2) $low $high]]
+    set pins [dict create input [list $input $y] west [list $clear_input $y] \
+                  a0 [list $places(L2) $low $high] clr [list $places(K) $clear_low $clear_high]]
     lassign [pair RN RP $places(R) $y0 $reset] other low high
     rect li $contact [expr {$y - 0.085}] $other [expr {$y + 0.085}]
     dict set pins rst [list $places(R) $low $high]
@@ -530,7 +563,7 @@ proc launch {x y0} {
 proc start_line {} {
     global pitch right spans column_gap stage_height rail_height bar_low vbn_pin rst_pin
     global input_x output_x vbn_x tap_column strap_gap strap_width
-    global launch_pickup reset_pickup hop_width bus_width
+    global launch_pickup reset_pickup clear_pickup hop_width bus_width
     set names [stages start]
     set last [expr {[llength $names] - 2}]
     foreach s $names {
@@ -543,7 +576,8 @@ proc start_line {} {
     # launch buffer beside the front dummy
     set launch [launch [expr {$right(DA) - $spans(DA) - $column_gap}] $y0(D)]
     lassign [dict get $launch input] input_pin y
-    set west [expr {$input_pin - 0.6}]
+    lassign [dict get $launch west] west_pin
+    set west [expr {$west_pin - 0.6}]
     set east [expr {$tap_column + 2 * ($strap_gap + $strap_width)}]
     foreach s $names {row $west $east $y0($s)}
     m2_line $west $y $input_pin $y 0.26
@@ -579,7 +613,7 @@ proc start_line {} {
     m2_line $input_x [expr {$y0(D) + $rail_height / 2}] $input_x $y $hop_width
     via1 $input_x [expr {$y0(D) + $rail_height / 2}] h h
 
-    # VBN and rst down the line
+    # VBN, rst and clr down the line
     m2_line $vbn_x $bottom $vbn_x [expr {$y0(D) + $vbn_pin + 0.13}] $bus_width
     label_on m2 $vbn_x [expr {$bottom + 0.17}] VBN
     lassign [dict get $launch rst] x low high
@@ -590,6 +624,17 @@ proc start_line {} {
     rect m3 $x [expr {$level - 0.15}] [expr {$rst + 0.17}] [expr {$level + 0.15}]
     via2 $rst $level
     m2_line $rst [expr {$y0($last) + $rst_pin - 0.13}] $rst [expr {$level + 0.185}] $bus_width
+
+    # clr fed on metal3 like rst
+    lassign [dict get $launch clr] x low high
+    set level [expr {$y0(D) + $clear_pickup}]
+    reach $x $level $low $high
+    via_stack $x $level
+    lassign [dict get $pins(D) clr] clr
+    rect m3 $x [expr {$level - 0.15}] [expr {$clr + 0.17}] [expr {$level + 0.15}]
+    via2 $clr $level
+    lassign [dict get $pins($last) clr] - end
+    m2_line $clr [expr {$end - 0.13}] $clr [expr {$level + 0.185}] $bus_width
 
     # taps out on metal4 at the right edge
     for {set i 0} {$i < $last} {incr i} {
@@ -620,7 +665,7 @@ proc start_line {} {
 # ------------------------------------------------------------------
 
 proc stop_line {} {
-    global pitch stage_height rail_height bar_low vbn_pin rst_pin
+    global pitch stage_height rail_height bar_low vbn_pin rst_pin clr_pin
     global input_x vbn_x strip_gap hop_width bus_width tap_width
     set names [stages stop]
     set last [expr {[llength $names] - 2}]
@@ -634,7 +679,8 @@ proc stop_line {} {
     # launch buffer before the front dummy
     set launch [launch [expr {$x0(D) + $vbn_x - $strip_gap}] 0]
     lassign [dict get $launch input] input_pin
-    set west [expr {$input_pin - 0.6}]
+    lassign [dict get $launch west] west_pin
+    set west [expr {$west_pin - 0.6}]
     row $west $east 0
     m2_line $west $y $input_pin $y 0.26
     label_on m2 [expr {$west + 0.17}] $y IN
@@ -668,7 +714,7 @@ proc stop_line {} {
     m2_line $x [expr {$rail_height / 2}] $x $y $hop_width
     via1 $x [expr {$rail_height / 2}] h h
 
-    # VBN and rst along the line
+    # VBN, rst and clr along the line
     m2_line [expr {$x0(D) + $vbn_x - 0.16}] $vbn_pin $east $vbn_pin $bus_width
     label_on m2 [expr {$east - 0.17}] $vbn_pin VBN
     lassign [dict get $launch rst] x low high
@@ -676,6 +722,11 @@ proc stop_line {} {
     via1 $x $rst_pin h h
     lassign [dict get $pins($last) rst] rst
     m2_line [expr {$x - 0.16}] $rst_pin [expr {$rst + 0.16}] $rst_pin $bus_width
+    lassign [dict get $launch clr] x low high
+    reach $x $clr_pin $low $high
+    via1 $x $clr_pin h h
+    lassign [dict get $pins($last) clr] clr
+    m2_line [expr {$x - 0.16}] $clr_pin [expr {$clr + 0.16}] $clr_pin $bus_width
 
     # taps down on metal3 to the bottom edge
     for {set j 0} {$j < $last} {incr j} {

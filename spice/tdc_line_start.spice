@@ -5,20 +5,28 @@
 .subckt tdc_line_start VDD VSS IN VBN S0 S1 S2 S3 S4 S5
 
 * ------------------------------------------------------------------
-* Launch buffer and reset driver
+* Launch buffer
 * ------------------------------------------------------------------
 
-XLP1    l1    IN    VDD  VDD  sky130_fd_pr__pfet_01v8       W=4     L=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ drives both a0 and rst, wide for the reset edge
+XLP1    l1    IN    VDD  VDD  sky130_fd_pr__pfet_01v8       W=4     L=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ drives a0 and rst
 XLN1    l1    IN    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ launch edge, S5 is due before ARM falls
 XLP2    a0    l1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ same edge as a fast inverter
 XLN2    a0    l1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
-* rst turns on every reset pull-up when IN falls. A starved node rises
-* once its own switch is off, so the reset ripples down the line and the
-* last tap of the drawn line is back at rest 0.76 ns after IN falls at
-* tt (1.13 ns at ss_cold).
-XRP     rst   l1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ rises before a0 so stage 0 sees no fight
-XRN     rst   l1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ every XR gate and 15 fF of wire
+* ------------------------------------------------------------------
+* Reset drivers
+* ------------------------------------------------------------------
+
+* When IN falls, clr rises and every reset pull-down XK takes its fast
+* node low at once. Every switch XN then turns off together and every
+* reset pull-up XR lifts its starved node unopposed, so the line is back
+* at rest in a fixed time, whatever its length. clr has its own inverter
+* from IN, so that it is off one gate after IN rises, before the launch
+* edge reaches stage 0.
+XRP     rst   l1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ rst is high before a0 rises, so stage 0 sees no fight
+XRN     rst   l1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XKP     clr   IN    VDD  VDD  sky130_fd_pr__pfet_01v8       W=4     L=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ sets the reset, every XK gate and 25 fF of wire
+XKN     clr   IN    VSS  VSS  sky130_fd_pr__nfet_01v8       W=4     L=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ clr is off before stage 0 fires
 
 * ------------------------------------------------------------------
 * Stages
@@ -32,7 +40,7 @@ XRN     rst   l1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=6     L=0.15  ad=1
 * on both of its nodes: gates (XC) and drains (XD). Fixed and starved
 * delay then grow alike, so t1/t2 stays at 4/3 over the corners. The
 * loads were set on the extracted lines, where the metal3 feeds of the
-* load strip add about 2.4 fF on n and 3.6 fF on a.
+* load strip add to both nodes.
 
 * The front dummy gives stage 0 a neighbour like every other stage. Its
 * input is held at VSS, so its switch stays off, its starved node stays
@@ -40,37 +48,39 @@ XRN     rst   l1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=6     L=0.15  ad=1
 
 * stage D, front dummy
 XPD     nd    VSS   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XRD     nd    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XRD     nd    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XND     nd    VSS   xd   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XBD     xd    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=12    L=0.5   ad=3.48   as=3.48   pd=24.58  ps=24.58
-XFPD    ad    nd    VDD  VDD  sky130_fd_pr__pfet_01v8       W=10.5  L=0.15  ad=3.045  as=3.045  pd=21.58  ps=21.58
-XFND    ad    nd    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XCNPD   cnd   nd    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
-XCNND   cnd   nd    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
-XDNPD   nd    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732
-XDNND   nd    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48
-XCAPD   cad   ad    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XCAND   cad   ad    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XDAPD   ad    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XDAND   ad    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XFPD    ad    nd    VDD  VDD  sky130_fd_pr__pfet_01v8       W=8     L=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XFND    ad    nd    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XKD     ad    clr   VSS  VSS  sky130_fd_pr__nfet_01v8       W=4     L=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCNPD   cnd   nd    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.3   L=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
+XCNND   cnd   nd    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.65  L=0.15  ad=0.1885 as=0.1885 pd=1.88   ps=1.88
+XDNPD   nd    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XDNND   nd    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XCAPD   cad   ad    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XCAND   cad   ad    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.09  L=0.15  ad=0.3161 as=0.3161 pd=2.76   ps=2.76
+XDAPD   ad    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=2.17  L=0.15  ad=0.6293 as=0.6293 pd=4.92   ps=4.92
+XDAND   ad    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.09  L=0.15  ad=0.3161 as=0.3161 pd=2.76   ps=2.76
 XTPD_0  td    ad    VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTND_0  td    ad    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * stage 0
 XP0     n0    a0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum, XR does the reset
-XR0     n0    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ outdrives the starver once a falls, and sets the reset ripple
+XR0     n0    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58    $ lifts n once XK has turned the switch off
 XN0     n0    a0    x0   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ low-Vt switch above the starver
 XB0     x0    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=12    L=0.5   ad=3.48   as=3.48   pd=24.58  ps=24.58   $ sets the stage current, large for matching
-XFP0    a1    n0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=10.5  L=0.15  ad=3.045  as=3.045  pd=21.58  ps=21.58   $ strong pull-up keeps the fixed delay short
-XFN0    a1    n0    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ trip above VDD/2 with the wide pull-up, so the falling n trips it early
-XCNP0   cn0   n0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18    $ gate load on n
-XCNN0   cn0   n0    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
-XDNP0   n0    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732   $ drain load on n
-XDNN0   n0    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48
-XCAP0   ca0   a1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58    $ gate load on a
-XCAN0   ca0   a1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XDAP0   a1    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ drain load on a
-XDAN0   a1    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XFP0    a1    n0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=8     L=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58   $ narrower pull-up lost the step at ss_cold
+XFN0    a1    n0    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58    $ small, XK pulls a low at reset
+XK0     a1    clr   VSS  VSS  sky130_fd_pr__nfet_01v8       W=4     L=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ outdrives XFP while n is still low
+XCNP0   cn0   n0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.3   L=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18    $ gate load on n
+XCNN0   cn0   n0    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.65  L=0.15  ad=0.1885 as=0.1885 pd=1.88   ps=1.88
+XDNP0   n0    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ drain load on n
+XDNN0   n0    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XCAP0   ca0   a1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ gate load on a
+XCAN0   ca0   a1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.09  L=0.15  ad=0.3161 as=0.3161 pd=2.76   ps=2.76
+XDAP0   a1    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=2.17  L=0.15  ad=0.6293 as=0.6293 pd=4.92   ps=4.92    $ drain load on a
+XDAN0   a1    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.09  L=0.15  ad=0.3161 as=0.3161 pd=2.76   ps=2.76
 XTP0_0  t0    a1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58    $ reset edge only
 XTN0_0  t0    a1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58    $ sets the tap edge, wide for matching
 XTP0_1  S0    t0    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ 4 arbiters plus wire
@@ -78,19 +88,20 @@ XTN0_1  S0    t0    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0
 
 * stage 1
 XP1     n1    a1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XR1     n1    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XR1     n1    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XN1     n1    a1    x1   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XB1     x1    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=12    L=0.5   ad=3.48   as=3.48   pd=24.58  ps=24.58
-XFP1    a2    n1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=10.5  L=0.15  ad=3.045  as=3.045  pd=21.58  ps=21.58
-XFN1    a2    n1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XCNP1   cn1   n1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
-XCNN1   cn1   n1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
-XDNP1   n1    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732
-XDNN1   n1    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48
-XCAP1   ca1   a2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XCAN1   ca1   a2    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XDAP1   a2    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XDAN1   a2    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XFP1    a2    n1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=8     L=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XFN1    a2    n1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XK1     a2    clr   VSS  VSS  sky130_fd_pr__nfet_01v8       W=4     L=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCNP1   cn1   n1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.3   L=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
+XCNN1   cn1   n1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.65  L=0.15  ad=0.1885 as=0.1885 pd=1.88   ps=1.88
+XDNP1   n1    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XDNN1   n1    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XCAP1   ca1   a2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XCAN1   ca1   a2    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.09  L=0.15  ad=0.3161 as=0.3161 pd=2.76   ps=2.76
+XDAP1   a2    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=2.17  L=0.15  ad=0.6293 as=0.6293 pd=4.92   ps=4.92
+XDAN1   a2    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.09  L=0.15  ad=0.3161 as=0.3161 pd=2.76   ps=2.76
 XTP1_0  t1    a2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTN1_0  t1    a2    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XTP1_1  S1    t1    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
@@ -98,19 +109,20 @@ XTN1_1  S1    t1    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0
 
 * stage 2
 XP2     n2    a2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XR2     n2    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XR2     n2    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XN2     n2    a2    x2   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XB2     x2    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=12    L=0.5   ad=3.48   as=3.48   pd=24.58  ps=24.58
-XFP2    a3    n2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=10.5  L=0.15  ad=3.045  as=3.045  pd=21.58  ps=21.58
-XFN2    a3    n2    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XCNP2   cn2   n2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
-XCNN2   cn2   n2    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
-XDNP2   n2    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732
-XDNN2   n2    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48
-XCAP2   ca2   a3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XCAN2   ca2   a3    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XDAP2   a3    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XDAN2   a3    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XFP2    a3    n2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=8     L=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XFN2    a3    n2    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XK2     a3    clr   VSS  VSS  sky130_fd_pr__nfet_01v8       W=4     L=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCNP2   cn2   n2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.3   L=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
+XCNN2   cn2   n2    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.65  L=0.15  ad=0.1885 as=0.1885 pd=1.88   ps=1.88
+XDNP2   n2    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XDNN2   n2    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XCAP2   ca2   a3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XCAN2   ca2   a3    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.09  L=0.15  ad=0.3161 as=0.3161 pd=2.76   ps=2.76
+XDAP2   a3    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=2.17  L=0.15  ad=0.6293 as=0.6293 pd=4.92   ps=4.92
+XDAN2   a3    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.09  L=0.15  ad=0.3161 as=0.3161 pd=2.76   ps=2.76
 XTP2_0  t2    a3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTN2_0  t2    a3    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XTP2_1  S2    t2    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
@@ -118,19 +130,20 @@ XTN2_1  S2    t2    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0
 
 * stage 3
 XP3     n3    a3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XR3     n3    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XR3     n3    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XN3     n3    a3    x3   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XB3     x3    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=12    L=0.5   ad=3.48   as=3.48   pd=24.58  ps=24.58
-XFP3    a4    n3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=10.5  L=0.15  ad=3.045  as=3.045  pd=21.58  ps=21.58
-XFN3    a4    n3    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XCNP3   cn3   n3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
-XCNN3   cn3   n3    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
-XDNP3   n3    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732
-XDNN3   n3    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48
-XCAP3   ca3   a4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XCAN3   ca3   a4    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XDAP3   a4    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XDAN3   a4    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XFP3    a4    n3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=8     L=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XFN3    a4    n3    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XK3     a4    clr   VSS  VSS  sky130_fd_pr__nfet_01v8       W=4     L=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCNP3   cn3   n3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.3   L=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
+XCNN3   cn3   n3    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.65  L=0.15  ad=0.1885 as=0.1885 pd=1.88   ps=1.88
+XDNP3   n3    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XDNN3   n3    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XCAP3   ca3   a4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XCAN3   ca3   a4    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.09  L=0.15  ad=0.3161 as=0.3161 pd=2.76   ps=2.76
+XDAP3   a4    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=2.17  L=0.15  ad=0.6293 as=0.6293 pd=4.92   ps=4.92
+XDAN3   a4    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.09  L=0.15  ad=0.3161 as=0.3161 pd=2.76   ps=2.76
 XTP3_0  t3    a4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTN3_0  t3    a4    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XTP3_1  S3    t3    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
@@ -138,19 +151,20 @@ XTN3_1  S3    t3    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0
 
 * stage 4
 XP4     n4    a4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XR4     n4    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XR4     n4    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XN4     n4    a4    x4   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XB4     x4    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=12    L=0.5   ad=3.48   as=3.48   pd=24.58  ps=24.58
-XFP4    a5    n4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=10.5  L=0.15  ad=3.045  as=3.045  pd=21.58  ps=21.58
-XFN4    a5    n4    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XCNP4   cn4   n4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
-XCNN4   cn4   n4    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
-XDNP4   n4    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732
-XDNN4   n4    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48
-XCAP4   ca4   a5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XCAN4   ca4   a5    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XDAP4   a5    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XDAN4   a5    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XFP4    a5    n4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=8     L=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XFN4    a5    n4    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XK4     a5    clr   VSS  VSS  sky130_fd_pr__nfet_01v8       W=4     L=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCNP4   cn4   n4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.3   L=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
+XCNN4   cn4   n4    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.65  L=0.15  ad=0.1885 as=0.1885 pd=1.88   ps=1.88
+XDNP4   n4    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XDNN4   n4    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XCAP4   ca4   a5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XCAN4   ca4   a5    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.09  L=0.15  ad=0.3161 as=0.3161 pd=2.76   ps=2.76
+XDAP4   a5    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=2.17  L=0.15  ad=0.6293 as=0.6293 pd=4.92   ps=4.92
+XDAN4   a5    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.09  L=0.15  ad=0.3161 as=0.3161 pd=2.76   ps=2.76
 XTP4_0  t4    a5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTN4_0  t4    a5    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XTP4_1  S4    t4    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
@@ -158,19 +172,20 @@ XTN4_1  S4    t4    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0
 
 * stage 5
 XP5     n5    a5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XR5     n5    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XR5     n5    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XN5     n5    a5    x5   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XB5     x5    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=12    L=0.5   ad=3.48   as=3.48   pd=24.58  ps=24.58
-XFP5    a6    n5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=10.5  L=0.15  ad=3.045  as=3.045  pd=21.58  ps=21.58
-XFN5    a6    n5    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XCNP5   cn5   n5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
-XCNN5   cn5   n5    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
-XDNP5   n5    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732
-XDNN5   n5    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48
-XCAP5   ca5   a6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XCAN5   ca5   a6    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XDAP5   a6    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XDAN5   a6    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XFP5    a6    n5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=8     L=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XFN5    a6    n5    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XK5     a6    clr   VSS  VSS  sky130_fd_pr__nfet_01v8       W=4     L=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCNP5   cn5   n5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.3   L=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
+XCNN5   cn5   n5    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.65  L=0.15  ad=0.1885 as=0.1885 pd=1.88   ps=1.88
+XDNP5   n5    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XDNN5   n5    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XCAP5   ca5   a6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XCAN5   ca5   a6    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.09  L=0.15  ad=0.3161 as=0.3161 pd=2.76   ps=2.76
+XDAP5   a6    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=2.17  L=0.15  ad=0.6293 as=0.6293 pd=4.92   ps=4.92
+XDAN5   a6    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.09  L=0.15  ad=0.3161 as=0.3161 pd=2.76   ps=2.76
 XTP5_0  t5    a6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTN5_0  t5    a6    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XTP5_1  S5    t5    VDD  VDD  sky130_fd_pr__pfet_01v8       W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
@@ -178,19 +193,20 @@ XTN5_1  S5    t5    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0
 
 * stage 6, dummy
 XP6     n6    a6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XR6     n6    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XR6     n6    rst   VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XN6     n6    a6    x6   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XB6     x6    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8       W=12    L=0.5   ad=3.48   as=3.48   pd=24.58  ps=24.58
-XFP6    a7    n6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=10.5  L=0.15  ad=3.045  as=3.045  pd=21.58  ps=21.58
-XFN6    a7    n6    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XCNP6   cn6   n6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.8   L=0.15  ad=0.522  as=0.522  pd=4.18   ps=4.18
-XCNN6   cn6   n6    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.9   L=0.15  ad=0.261  as=0.261  pd=2.38   ps=2.38
-XDNP6   n6    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.576 L=0.15  ad=0.167  as=0.167  pd=1.732  ps=1.732
-XDNN6   n6    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.45  L=0.15  ad=0.1305 as=0.1305 pd=1.48   ps=1.48
-XCAP6   ca6   a7    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.5   L=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XCAN6   ca6   a7    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XDAP6   a7    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XDAN6   a7    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XFP6    a7    n6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=8     L=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XFN6    a7    n6    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.5   L=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XK6     a7    clr   VSS  VSS  sky130_fd_pr__nfet_01v8       W=4     L=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCNP6   cn6   n6    VDD  VDD  sky130_fd_pr__pfet_01v8       W=1.3   L=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
+XCNN6   cn6   n6    VSS  VSS  sky130_fd_pr__nfet_01v8       W=0.65  L=0.15  ad=0.1885 as=0.1885 pd=1.88   ps=1.88
+XDNP6   n6    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XDNN6   n6    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XCAP6   ca6   a7    VDD  VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XCAN6   ca6   a7    VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.09  L=0.15  ad=0.3161 as=0.3161 pd=2.76   ps=2.76
+XDAP6   a7    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8       W=2.17  L=0.15  ad=0.6293 as=0.6293 pd=4.92   ps=4.92
+XDAN6   a7    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8       W=1.09  L=0.15  ad=0.3161 as=0.3161 pd=2.76   ps=2.76
 XTP6_0  t6    a7    VDD  VDD  sky130_fd_pr__pfet_01v8       W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTN6_0  t6    a7    VSS  VSS  sky130_fd_pr__nfet_01v8       W=3     L=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
