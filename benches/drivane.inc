@@ -4,7 +4,7 @@
 
 * Held trim code
 * Chosen once at tt by the trim bench, then held at every corner.
-.param trim_code   = 11
+.param trim_code   = 9
 .param trim_bit0   = {trim_code - 2*floor(trim_code/2)}
 .param trim_bit1   = {floor(trim_code/2) - 2*floor(trim_code/4)}
 .param trim_bit2   = {floor(trim_code/4) - 2*floor(trim_code/8)}
