@@ -14,20 +14,22 @@ VTRIM1 trim1 0 {vdd*trim_bit1}
 VTRIM2 trim2 0 {vdd*trim_bit2}
 VTRIM3 trim3 0 {vdd*trim_bit3}
 
-* Grid armed before both lines launch together
+* Grid armed before both lines launch together. Both inputs fall once
+* the last tap has risen at the slowest corner and sample, so that the
+* run ends soon after the lines are back at rest.
 VCLK   clk_source   0 PWL(0 0 100p 0 {100p+t_edge} {vdd})
 RCLK   clk_source   clk   {r_source}
-VSTART start_source 0 PWL(0 0 200p 0 {200p+t_edge} {vdd} 1.6n {vdd} {1.6n+t_edge} 0)
+VSTART start_source 0 PWL(0 0 200p 0 {200p+t_edge} {vdd} 1.25n {vdd} {1.25n+t_edge} 0)
 RSTART start_source start {r_source}
-VSTOP  stop_source  0 PWL(0 0 200p 0 {200p+t_edge} {vdd} 1.6n {vdd} {1.6n+t_edge} 0)
+VSTOP  stop_source  0 PWL(0 0 200p 0 {200p+t_edge} {vdd} 1.25n {vdd} {1.25n+t_edge} 0)
 RSTOP  stop_source  stop  {r_source}
 
 .include $ROOT/benches/tdc_blocks.inc
 
 .control
-save vdd start stop s0 s1 s2 s3 s4 s5
+save vdd start stop vbn s0 s1 s2 s3 s4 s5
 + p0 p1 p2 p3
-tran 5p 2.5n
+tran 5p 2.1n
 let half = v(vdd)[0]/2
 
 * rising taps
@@ -100,6 +102,12 @@ let resets[8] = fp2 - fstop
 let resets[9] = fp3 - fstop
 let reset_ps = vecmax(resets)*1e12
 
+* VBN's largest excursion from its value before the launch
+meas tran vbn_rest find v(vbn) at=190p
+meas tran vbn_high max v(vbn) from=190p to=2.1n
+meas tran vbn_low min v(vbn) from=190p to=2.1n
+let vbn_kick_mv = 1e3*max(vbn_high - vbn_rest, vbn_rest - vbn_low)
+
 echo "t1_ps = $&t1_ps"
 echo "t2_ps = $&t2_ps"
 echo "ratio_err_pct = $&ratio_err_pct"
@@ -108,6 +116,7 @@ echo "spacing_err_pct = $&spacing_err_pct"
 echo "spacing_ok = $&spacing_ok"
 echo "offset_ps = $&offset_ps"
 echo "reset_ps = $&reset_ps"
+echo "vbn_kick_mv = $&vbn_kick_mv"
 .endc
 
 .end

@@ -10,7 +10,7 @@ set noaskquit
 setplot const
 let t_start = t_clk0 + start_early
 let t_fall = t_clk0 + fall_early
-let t_end = t_fall + 1.2n
+let t_end = t_fall + 0.8n
 let half = supply/2
 let pts = 0*vector(10)
 let pts[2] = t_start

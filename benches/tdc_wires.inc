@@ -17,9 +17,9 @@ CWIRE_S4   s4     0       0.31f
 CWIRE_S5   s5     0       0.29f
 CWIRE_P0   p0     0       1.10f
 CWIRE_P1   p1     0       1.33f
-CWIRE_P2   p2     0       0.93f
+CWIRE_P2   p2     0       0.92f
 CWIRE_P3   p3     0       0.86f
-CWIRE_VBN  vbn    0       23.47f
-CWIRE_STA  start  0       3.49f
+CWIRE_VBN  vbn    0       23.98f
+CWIRE_STA  start  0       3.51f
 CWIRE_STO  stop   0       3.30f
 CWIRE_CLK  clk    0       2.84f

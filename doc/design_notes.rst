@@ -65,6 +65,33 @@ against 517.0 uA on the schematic at tt. The generic res_high_po kind
 has no generator of its own, so the 0.35 um variant's generator draws
 it and Magic extracts it under that name, which netgen accepts.
 
+1.7 Static current cut to a quarter
+-----------------------------------
+
+The bias drew 327 uA at tt, 0.59 of the core's 2.82 mW, most of it in
+four VBN diodes of 64 uA each. The diode is now one 0.42/0.15 um device
+at the same current density, the PMOS mirror is 1:4 instead of 1:8,
+and the reference and trim units are W = 4 um instead of 8 um at the
+same L = 2 um, with the resistor twice as long. The block draws 93.0 uA
+at tt, 66.3 uA at ss_cold and 126.7 uA at ff_hot, and the line current
+stays within 0.12 percent of the former design at every corner, both
+temperature ends and every code (bias bench and a starver replica,
+extracted). Three faults were met on the way. Half-density units at
+L = 4 um tracked the former current by -1.1 percent at tt, +1.2 at
+ss_cold and -3.1 at ff_hot, because the longer channel moves the low-Vt
+diode's VT and its corner shift, so the units kept L = 2 um. The doubled
+resistor then left an offset of -0.66 to -0.95 percent from the narrow
+W = 4 um reference diode's VT, and eleven segments of 29.64 um, split
+the same way in the schematic because the model adds a contact
+resistance to each, bring it within 0.09 percent. The first redraw
+shorted lf to l3 in LVS, because the longer resistor moved a switch's
+source column onto a trim drain's column, so the script now places the
+switches clear of the drain columns and stops on any overlap of two
+nets' metal1 columns. VBN's excursion during a conversion is set by
+the charge shared onto the 9.6 pF MIM, not by the diode's gm: +3.55 mV
+at tt (+3.33 mV before) and 0.07 mV left at the next launch (scratch
+copy of the lines bench, extracted, run to 5.2 ns). The MIM is kept.
+
 2 Delay lines
 =============
 
@@ -408,6 +435,24 @@ the core now uses the single-cut procedures of layout/draw.tcl. The
 blocks' generator cells share names, so reading one block's GDS after
 another overwrote cells, and each block's cells are now renamed as it
 is read.
+
+3.9 ARM held past the fall of CLK
+---------------------------------
+
+ARM now stays high for a hold time after CLK falls, so that a late
+decision lands before the arbiters precharge. The buffer is a NOR of
+CLK and a copy delayed by two small inverters, followed by the former
+36/18 um output stage, so ARM still rises through one gate and the
+output stage. The first NOR had a 3 um PMOS stack and held ARM 1073 ps
+after CLK at ss_cold on the extraction, past the 1 ns that leaves the
+arbiters 1.6 ns of precharge, so the stack is 6 um and the hold 780 ps
+(501 ps at tt, 375 ps at ff_hot). The delay inverters' nodes carry as
+much wire as gate, and the schematic alone gives 541 ps at ss_cold, so
+the hold is sized on the extraction. The output stage was redrawn as 10
+fingers of 1.8/3.6 um to leave room for the logic within the gap
+between the P1 and P2 tap bridges, and the script's finger procedure,
+which divided an integer width as an integer (18 um in 12 fingers gave
+1 um), now divides as real.
 
 4 Benches
 =========
