@@ -282,6 +282,50 @@ crossing now has one via1 rectangle. With a doubled pull-up or tap
 input, metal1 and metal2 came too close near the output pin, which now
 uses narrow via pads.
 
+2.14 Reset at once
+------------------
+
+The reset of note 2.11 still rippled, because a starved node rises
+fully only once its own switch is off, that is once the stage before it
+has reset, and every reset pull-up fought its starver until then. The
+last tap fell 1.14 ns after its input at ss_cold, which left 142 ps
+before the next START and only 372 ps before the next ARM rise at tt
+once START and STOP fall as late as 4.0 ns (transfer bench at tt with
+the former lines). Every fast node now has a reset pull-down XK, driven
+by clr from an inverter of its own on IN, so that every switch turns off
+together and every XR lifts its node unopposed. No device is in series
+with a measured edge, and clr is off 28 ps (tt) and 57 ps (ss_cold)
+before a1 starts to rise. The last tap is low 527 ps after the input
+falls at ss_cold, every starved node high within 504 ps and every fast
+node low within 384 ps (lines bench, extracted). Several faults were
+met on the way:
+
+- An XK weaker than about half of XFP stalled the fast node mid-rail
+  with the switch still on, and the reset took 0.7 to 1.4 ns. XK is
+  4 um against an 8 um XFP, with 2 um reset pull-ups.
+- clr taken from rst turned XK off 145 ps late, into stage 0's launch
+  edge. clr has its own 4/4 um inverter on IN.
+- A 3 um rst pull-up left XR partly on at the first stages' edges, and
+  P1 - P0 was 2.4 percent long at ff_hot. It is 6 um again.
+- A fast inverter narrower than 8 um (5 to 7 um) saved up to 20 percent
+  of the start line's energy, but t2 then grew 1.42 to 1.455 times from
+  tt to ss_cold against 1.365, which put the trimmed step at ss_cold at
+  27.9 to 28.5 ps. XFP is 8 um and XFN 1.5 um, and t2 grows 1.405
+  times.
+- The layout script divided an integer width by its finger count as an
+  integer, so a 5 um XFP was drawn as two 2 um fingers and failed LVS,
+  and a reused variable ended the supply straps above the last row, so
+  its VSS joined only through the substrate. Both are mended.
+
+The lines' energy changed little: 7.36 pJ a conversion before and 7.24
+pJ after at tt (start line 4.68 to 4.32 pJ, stop line 2.69 to 2.92 pJ,
+a scratch copy of the lines bench with each line on its own supply),
+because the tap buffers take a fixed 0.89 pJ for the arbiters' loads,
+XK fights XFP while n is still low, and clr (60 to 75 fF) switches every
+conversion. Dropping rst and XR for a 1 to 1.5 um XP, or a longer
+starver at a lower current, were not tried. The start loads were set
+again for 4/3, and the trim bench finds code 9 (19.61 ps at tt).
+
 3 Arbiter grid
 ==============
 
