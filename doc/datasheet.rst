@@ -63,25 +63,29 @@ with every device's size read from its schematic.
    * - Block
      - Function
    * - tdc_bias
-     - (VDD - VGS)/R from a 166 um sky130_fd_pr__res_high_po resistor (five
-       segments in series) into a low-Vt diode, 24 fixed and 1, 2, 4 and 8
-       trimmed mirror units of W = 8 um, L = 2 um interleaved with the
-       diode's eight units, and four separate 0.42/0.15 um VBN diodes,
-       with six 28.24 um MIM units (9.6 pF) on VBN.
+     - (VDD - VGS)/R from a 326 um sky130_fd_pr__res_high_po resistor
+       (eleven segments in series) into a low-Vt diode, 24 fixed and 1,
+       2, 4 and 8 trimmed mirror units of W = 4 um, L = 2 um interleaved
+       with the diode's eight units, a 1:4 PMOS mirror and one
+       0.42/0.15 um VBN diode, with six 28.24 um MIM units (9.6 pF) on
+       VBN. It draws 93 uA at tt.
    * - tdc_line_start
-     - Launch buffer, six starved stages between two dummy stages, and a
-       reset pull-up on every starved node driven when IN falls. A stage
-       is a 3 um low-Vt switch above a 12/0.5 um starving device, a
-       10.5/3 um fast inverter, and a two-inverter tap buffer fed from the
-       fast node. Gate and drain loads on both nodes, in a strip beside
-       the stage, give it 4/3 of the stop stage's delay.
+     - Launch buffer, six starved stages between two dummy stages, a
+       reset pull-up on every starved node and a reset pull-down on
+       every fast node, both driven when IN falls. A stage is a 3 um
+       low-Vt switch above a 12/0.5 um starving device, an 8/1.5 um
+       fast inverter, and a two-inverter tap buffer fed from the fast
+       node. Gate and drain loads on both nodes, in a strip beside the
+       stage, give it 4/3 of the stop stage's delay.
    * - tdc_line_stop
      - The same launch buffer and stage without the added loads, four
        stages between two dummy stages, with tap buffers sized for six
        arbiters.
    * - tdc_arm
-     - Two-stage tapered buffer from CLK to the 24 arbiter tails and
-       precharge gates.
+     - NOR of CLK and a copy delayed by two small inverters, into a
+       36/18 um output stage that drives the 24 arbiter tails and
+       precharge gates. ARM rises with CLK and falls a hold time after
+       CLK falls.
    * - tdc_grid
      - 24 StrongARM-type arbiters (tdc_arbiter), each followed by an
        inverter on each decision node and a NOR set-reset latch that
@@ -183,10 +187,12 @@ following table.
      - 1.62 to 1.98 V
    * - CLK
      - in
-     - 200 MHz conversion clock, high for at least 2.4 ns
+     - 200 MHz conversion clock, high for at least 2.4 ns. ARM follows
+       it high and falls 0.38 to 0.78 ns after it falls
    * - START, STOP
      - in
-     - Interval edges, rising
+     - Interval edges, rising 0.3 to 1.0 ns after CLK rises (START),
+       falling 3.0 to 4.0 ns after it
    * - TRIM3 to TRIM0
      - in
      - Bias trim code, held static
@@ -212,18 +218,27 @@ following table.
 4.1 Conversion
 --------------
 
-One conversion takes one period of CLK. ARM follows CLK high through
-tdc_arm and releases the arbiters' precharge. START must rise between 0.3
-and 1.0 ns after the rising CLK edge, and STOP follows by the interval.
-Both stay high for at least 1 ns and fall at least 1 ns before the next
-rising CLK edge. The arbiters decide as the taps arrive, and each NOR
-latch holds its decision after CLK falls and the arbiters precharge. CODE
-and NEG are valid a fixed logic delay after the last decision, with no
-clock in the path. The code valid time is the Q settling time measured on
+One conversion takes one period of CLK. ARM rises with CLK through
+tdc_arm and releases the arbiters' precharge, and it stays high for a
+hold time after CLK falls, so that a decision that starts late in the
+period still lands before the arbiters precharge. START must rise
+between 0.3 and 1.0 ns after the rising CLK edge, and STOP follows by
+the interval. Both fall between 3.0 and 4.0 ns after the rising CLK
+edge, because a tap that falls while its arbiter is still deciding can
+stall the decision. The arbiters decide as the taps arrive, and each
+NOR latch holds its decision after ARM falls and the arbiters
+precharge. Both lines return to rest within 0.6 ns of their input
+falling, whatever their length, because every stage is reset at once.
+Lines and arbiters must be at rest before the next ARM rise, because an
+armed arbiter with a tap still high decides at once. CODE and NEG are
+valid a fixed logic delay after the last decision, with no clock in the
+path. The code valid time is the Q settling time measured on
 transistors plus the encoder bound B_enc = 1.5 ns.
 
-The timing that the benches apply is given in the following table, in ns
-from the rising CLK edge.
+The timing that the benches apply is given in the following table, in
+ns from the rising CLK edge, with the ARM edges and the lines' rest
+measured at ss_cold on the extracted blocks (arm and lines benches of
+the CI run of commit CIHASH).
 
 .. list-table::
    :header-rows: 1
@@ -231,14 +246,20 @@ from the rising CLK edge.
 
    * - Event
      - Time (ns)
+   * - ARM rises
+     - 0.20
    * - START rises
      - 0.3 to 1.0
    * - STOP rises
      - START + dt
-   * - CLK falls, arbiters precharge, Q held
+   * - CLK falls
      - 2.4 or later
+   * - ARM falls, arbiters precharge, Q held
+     - CLK fall + 0.78 (0.50 at tt, 0.38 at ff_hot)
    * - START and STOP fall
-     - 2.5 to 4.0
+     - 3.0 to 4.0
+   * - Lines at rest
+     - fall + 0.53 or less
    * - Next rising CLK edge, code_q registered
      - 5.0
 

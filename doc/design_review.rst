@@ -285,9 +285,69 @@ The findings of both reviews are given in the following table.
        must fall at 0.1 LSB below T15 settled after CLK fell at ss_cold.
        The transfer bench approaches T15 only from a Q that is already 0.
      - serious
-     - The latch's stacked PMOS is 2.8 um and the launch pull-down 3 um
-       (design note 3.7). The margin is still short of 150 ps at ss_cold.
-       Meeting it needs START's window to end near 0.85 ns, a change of
-       the conversion timing that is left to the plan's review.
-     - The core bench of signoff/tdc_core.toml at every corner (CI run),
-       open with three recorded attempts.
+     - ARM is now held past CLK's fall (R3 rows below), and the margin
+       is taken to ARM's fall at the grid, the edge that precharges.
+       The latch's stacked PMOS stays 2.8 um and the launch pull-down
+       3 um (design notes 3.7 and 3.9).
+     - The core bench of signoff/tdc_core.toml at every corner, Q52
+       rising and falling (CI run of commit CIHASH).
+   * - R3-1
+     - A load switched onto the stop stage for the 5-bit mode scales
+       about 1.2 times from tt to ss_cold while the stage scales 1.34
+       times, so t1/t2 in that mode is 1.1 to 1.5 percent off.
+     - serious
+     - Planned for the 5-bit mode: the stop stage's starver and fast
+       inverter as seven legs, one turned off by MODE5.
+     - Not built yet. The lines bench in both modes will hold 8/7
+       within 0.5 percent.
+   * - R3-2
+     - Scaled from the 4-bit split, the 5-bit mode needs 3.8 to 4.2 mW
+       against 3 mW.
+     - serious
+     - In part: the bias draws 93 uA instead of 327 uA at tt, and the
+       core's split is recorded by block (README). The stage's energy
+       changed little (design note 2.14). The 5-bit power row is still
+       to come.
+     - power bench of signoff/records/drivane_records.toml at tt, and
+       transfer ``power`` (CI run of commit CIHASH).
+   * - R3-3
+     - With 1.6 times the devices, CI would take 280 to 330 CPU-minutes
+       against 207 today and a 30-minute aim on 8 cores.
+     - serious
+     - Device bypass in every configuration, shorter code-centre and
+       line runs, the grid bench run once instead of twice, and a
+       shorter model tap run (design note 4.16).
+     - The clean-clone run of commit CIHASH, timed with
+       /usr/bin/time and recorded in the README.
+   * - R3-4
+     - A change of MODE5 is not flagged, and VBN recovers slowly once the
+       bias current is cut.
+     - moderate
+     - Measured for the 4-bit mode: VBN's excursion during a conversion
+       is set by the charge on the 9.6 pF MIM and not by the diode's gm,
+       and 0.07 mV is left at the next launch at tt. The mode register
+       and valid's hold-off come with the 5-bit mode.
+     - lines ``vbn_kick`` at every corner (CI run of commit CIHASH).
+       The recovery row after a MODE5 step is not built yet.
+   * - R3-5
+     - Unarmed arbiters load the 4-bit taps less than armed ones.
+     - moderate
+     - Planned for the 5-bit grid: ARM arms the four 5-bit arbiters on
+       live 4-bit taps, and the five unused positions are load dummies.
+     - Not built yet.
+   * - R3-6
+     - The 5-bit boundary sigma over 13 stages is about 0.42 LSB at
+       ss_cold against 0.3.
+     - minor
+     - Planned for the 5-bit mode: matching devices sized for the 7/6
+       stop stage, and the VBN capacitor set from a kickback
+       measurement.
+     - Not built yet.
+   * - R3-7
+     - The 4-bit step budget of 26 ps at ss_cold disagrees with the
+       measured 26.7 ps.
+     - minor
+     - The budgets take the measured extracted figures. The step at
+       ss_cold is STEPSS ps at the held code 9 (transfer), inside the
+       specification's 28 ps.
+     - transfer ``step`` at every corner (CI run of commit CIHASH).
