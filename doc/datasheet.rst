@@ -106,15 +106,15 @@ equal length, and the grid's rows are numbered from the top so that S0
 is there too. The ARM buffer sits between the stop line and the grid at
 the ARM spine, and the bias lies to the left of the start line with VBN
 brought to both lines. The Q outputs leave on the bottom edge. The core
-measures 239.6 by 116.42 um and matches its schematic with 836 devices
-and 33 ports (LVS and LEF of the CI run of commit 5954481), and is
+measures 243.8 by 117.75 um and matches its schematic with 867 devices
+and 33 ports (LVS and LEF of the CI run of commit ed7921c), and is
 shown in the following figure.
 
 .. figure:: tdc_core_layout.png
    :width: 90%
 
    The drawn core (layout, drawn by doc/plot_layout.py from the GDS that
-   make layout builds on commit 5954481): the bias on the left, the
+   make layout builds on commit ed7921c): the bias on the left, the
    start line, the arbiter grid, and the stop line and ARM buffer above
    it.
 
@@ -132,9 +132,9 @@ leave on the bottom edge. It is shown alone in the following figure.
    5954481).
 
 Each drawn block is signed off in a configuration of its own, with zero
-DRC errors in the kit's KLayout deck and in Magic, an LVS match and one
-row simulated on its extraction, as given in the following table (CI
-run of commit 5954481).
+DRC errors in the kit's KLayout deck and in Magic, an LVS match and
+rows simulated on its extraction, as given in the following table (CI
+run of commit ed7921c).
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,7 @@ run of commit 5954481).
      - Verdict
    * - tdc_bias
      - tdc_bias.toml
-     - bias_trim_monotonic
+     - bias_trim_monotonic, bias_supply
      - SIGNOFF PASS
    * - tdc_line_start
      - tdc_line_start.toml
@@ -158,16 +158,16 @@ run of commit 5954481).
      - SIGNOFF PASS
    * - tdc_arm
      - tdc_arm.toml
-     - arm_delay
+     - arm_delay, arm_hold, arm_hold_max
      - SIGNOFF PASS
    * - tdc_grid
      - tdc_grid.toml
-     - grid_decision
+     - grid_decision, grid_hold
      - SIGNOFF PASS
    * - tdc_core
      - tdc_core.toml
      - decision_margin
-     - SIGNOFF OPEN (row out of reach, section 5)
+     - SIGNOFF PASS
 
 3 Pins
 ======
@@ -238,7 +238,7 @@ transistors plus the encoder bound B_enc = 1.5 ns.
 The timing that the benches apply is given in the following table, in
 ns from the rising CLK edge, with the ARM edges and the lines' rest
 measured at ss_cold on the extracted blocks (arm and lines benches of
-the CI run of commit CIHASH).
+the CI run of commit ed7921c).
 
 .. list-table::
    :header-rows: 1
@@ -328,9 +328,9 @@ Every locked row of the specification is given in the following table,
 with its conditions, its limit, and its least, typical and greatest
 figure over the three corners tt (1.8 V, 25 C), ss_cold (1.62 V, -20 C,
 resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The trim
-is held at code 11 everywhere. A figure in parentheses is printed at a
+is held at code 9 everywhere. A figure in parentheses is printed at a
 corner where the row does not apply. Every figure is from the sign-off
-run that .ci/run made on a clean clone of commit 5954481. Extracted
+run that .ci/run made on a clean clone of commit ed7921c. Extracted
 means every analog block extracted from its own layout, with the drawn
 top-level wires of the assembled core as loads.
 
@@ -355,9 +355,9 @@ top-level wires of the assembled core as loads.
    * - step
      - (T15 - T1)/14, each corner
      - 13 to 28 ps
-     - 15.60 (ff_hot)
+     - 15.47 (ff_hot)
      - 19.56
-     - 26.70 (ss_cold)
+     - 27.46 (ss_cold)
      - extracted
    * - step_trimmed
      - tt
@@ -369,23 +369,23 @@ top-level wires of the assembled core as loads.
    * - dnl
      - tt, end-point line
      - +-0.5 LSB
-     - (-0.12, ff_hot)
-     - -0.04, +0.05
-     - (+0.12, ff_hot)
+     - (-0.11, ff_hot)
+     - -0.06, +0.10
+     - (+0.08, ff_hot)
      - extracted
    * - inl
      - tt, end-point line
      - +-1 LSB
-     - (0.00)
-     - -0.01, +0.08
-     - (+0.15, ss_cold)
+     - (-0.02)
+     - -0.02, +0.08
+     - (+0.14, ff_hot)
      - extracted
    * - dnl_slow_cold (stretch)
      - ss_cold
      - +-0.3 LSB
-     - -0.10
+     - -0.09
      -
-     - +0.09
+     - +0.06
      - extracted
    * - missing_codes
      - ss_cold, 20 mismatch samples
@@ -399,28 +399,28 @@ top-level wires of the assembled core as loads.
      - 3.5 ns
      - 2.05 (ff_hot)
      - 2.18
-     - 2.46 (ss_cold)
+     - 2.47 (ss_cold)
      - extracted
    * - reset
-     - margin before the next START, each corner
+     - margin before the next ARM rise, each corner
      - 0 ps or more
-     - 142 (ss_cold)
-     - 517
-     - 676 (ff_hot)
+     - 650 (ss_cold)
+     - 764
+     - 804 (ff_hot)
      - extracted
    * - power
      - analog blocks at 200 MS/s, tt
      - 3 mW
-     - (2.23, ss_cold)
-     - 2.91
-     - (3.80, ff_hot)
+     - (1.87, ss_cold)
+     - 2.46
+     - (3.28, ff_hot)
      - extracted
    * - model
      - largest model threshold error, each corner
      - 0.5 LSB
      - 0.051 (tt)
      - 0.051
-     - 0.112 (ss_cold)
+     - 0.109 (ss_cold)
      - model against extracted
    * - logic_bench
      - Icarus, tdc_ctrl around the model
@@ -458,18 +458,42 @@ top-level wires of the assembled core as loads.
      -
      - routed logic
 
-The step at ss_cold lies 1.30 ps inside its limit, and the step at tt
-0.56 ps above 19 ps, because the trim target is 19.6 ps (section 7). The
-own row that asks for 1.5 ps of margin at every corner and both
-temperature ends is not met (27.09 ps at ss, 1.62 V, 85 C from the lines
-bench), and it is open with three recorded attempts in
-``signoff/pending`` (design note 2.9). The power at tt lies 0.09 mW
-inside its limit. The last Q settles at least 216 ps before CLK falls at
-its 2.4 ns minimum high time in the transfer bench (ss_cold, START late
-in its window). The core bench, which also asks Q52 to fall at 0.1 LSB
-below T15 with START late, finds only 20 ps at ss_cold (131 ps for the
-rising Q), and the own row is open with three recorded attempts (design
-note 3.7).
+The reset margin is taken to the next ARM rise, which comes about 0.2 ns
+before the earliest START, because an armed arbiter with a tap still
+high decides at once. An own row holds it at 500 ps or more. The step
+at ss_cold lies 0.54 ps inside its limit, and the step at tt 0.56 ps
+above 19 ps, because the trim target is 19.6 ps (section 7). The step
+grows 1.404 times from tt to ss_cold. The own row that asks for 1.5 ps
+of margin at every corner and both temperature ends is not met (27.42
+ps at ss_cold from the lines bench), and it is open with three recorded
+attempts in ``signoff/pending`` (design notes 2.9 and 2.14). The power
+at tt lies 0.54 mW inside its limit. The last Q settles at least 991 ps
+before ARM falls in the transfer bench, and 820 ps in the core bench,
+which also asks Q52 to fall 0.1 LSB below T15 with START late in its
+window (ss_cold in both).
+
+The supply of each block at tt, with mid-scale conversions back to back
+at 200 MS/s, is given in the following table (power bench, extracted,
+outside CI on commit ed7921c).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Block
+     - Power (mW)
+   * - tdc_bias
+     - 0.159
+   * - tdc_line_start
+     - 0.838
+   * - tdc_line_stop
+     - 0.558
+   * - tdc_arm
+     - 0.299
+   * - tdc_grid
+     - 0.518
+   * - Total
+     - 2.371
 
 6 Transfer and linearity
 ========================
@@ -493,20 +517,20 @@ in the following table, from the same sign-off run as section 5.
      - ff_hot
    * - Step (ps)
      - 19.56
-     - 26.70
-     - 15.60
+     - 27.46
+     - 15.47
    * - DNL, least and greatest (LSB)
-     - -0.04, +0.05
-     - -0.10, +0.09
-     - -0.12, +0.12
+     - -0.06, +0.10
+     - -0.09, +0.06
+     - -0.11, +0.08
    * - INL, least and greatest (LSB)
-     - -0.01, +0.08
-     - 0.00, +0.15
-     - 0.00, +0.14
+     - -0.02, +0.08
+     - 0.00, +0.10
+     - -0.02, +0.14
    * - Common threshold offset (LSB)
-     - -0.10
-     - -0.09
-     - -0.03
+     - +0.01
+     - +0.11
+     - +0.02
 
 6.2 Model records
 -----------------
@@ -599,13 +623,13 @@ The trim code is chosen once at the typical corner and is then held at
 every corner. Codes 0 to 15 set the line current from 0.78 to 1.19 of
 its value at code 8 (bias bench at tt, extracted bias). The current acts
 on the starved part of each stage only, and on the drawn lines that part
-is small, so the step at tt moves from 21.24 ps at code 0 to 19.24 ps at
-code 15, by 0.08 to 0.23 ps a code (``make record-trim`` on the
-extracted blocks, commit 400cc8a). The trim bench finds the code whose
-step lies nearest 19.6 ps. The target lies inside 20 ps within 5
-percent, and below 20 ps because the step at ss_cold is about 1.36
-times the step at tt, so the slow corner and its mismatch spread keep
-more room below 28 ps. The held code is 11 (19.58 ps in the trim bench).
+is small, so the step at tt moves from 20.64 ps at code 0 to 19.18 ps at
+code 15 (trim bench of the CI run of commit ed7921c). The trim bench
+finds the code whose step lies nearest 19.6 ps. The target lies inside
+20 ps within 5 percent, and below 20 ps because the step at ss_cold is
+about 1.40 times the step at tt, so the slow corner and its mismatch
+spread keep more room below 28 ps. The held code is 9 (19.61 ps in the
+trim bench).
 The step is taken as (T15 - T1)/14 from the tap delays of one
 conversion, as the trim bench of sign-off does. The figure below is the
 same record made on the schematic lines before they were drawn (21.36
@@ -637,47 +661,52 @@ normalised to that sample's own end points.
      - ss_cold
      - ff_hot
    * - Step t1 - t2 (lines), least to greatest (ps)
-     - 18.53 to 21.17
-     - 25.36 to 29.10
-     - 14.94 to 16.86
+     - 18.31 to 21.25
+     - 26.00 to 29.60
+     - 14.57 to 16.89
    * - Step (T15 - T1)/14 of the codes bench, least to greatest (ps)
      -
-     - 25.88 to 27.49
+     - 26.19 to 29.02
      -
    * - t1/t2 sigma (percent)
-     - 0.68
-     - 0.84
-     - 0.58
+     - 0.55
+     - 0.57
+     - 0.57
    * - Worst tap spacing, least to greatest sample (percent)
-     - 0.9 to 4.1
-     - 1.4 to 4.7
-     - 1.0 to 3.8
+     - 1.1 to 4.1
+     - 1.0 to 5.1
+     - 1.3 to 4.1
    * - Threshold sigma after end-point fit, largest (ps)
      -
-     - 2.37
+     - 2.39
      -
    * - DNL sigma of a code, largest (LSB)
      -
-     - 0.12
+     - 0.08
      -
    * - Narrowest code, least to greatest sample (LSB)
      -
-     - 0.78 to 0.93
+     - 0.79 to 0.93
      -
    * - Worst INL of a sample, largest magnitude (LSB)
      -
-     - 0.27
+     - 0.18
      -
    * - Samples with no missing code
      -
      - 20 of 20
      -
 
-Two of the 20 lines samples at ss_cold give a t1 - t2 above 28 ps (28.1
-and 29.1 ps), where the codes bench, whose samples draw the whole core's
-mismatch and take the step from the end thresholds, stays below 27.5
-ps. The step row holds the circuit without mismatch, so no row gates
-this spread, but it is the reason the trim target sits at 19.6 ps.
+Seven of the 20 lines samples at ss_cold give a t1 - t2 above 28 ps,
+and eight of the 20 codes samples a step above 28 ps, with every
+sample at the held code 9. The bias now has one VBN diode in place of
+four, so VBN's own mismatch is twice as large and moves the line current
+of a whole sample: the t1 sigma at ss_cold is 2.8 ps against 1.33 ps
+before (design note 1.7). That part of the spread is a gain error that
+a part's own trim at typical removes. The step row holds the circuit
+without mismatch, so no row gates this spread. One lines sample at
+ss_cold has a tap spacing error of 5.06 percent, so the spacing yield
+there is 19 of 20, the row's limit.
 
 9 Timed model
 =============
@@ -711,7 +740,7 @@ the model's 15 thresholds, and each one brackets a fresh 2 ps bisection
 on the transistors. The error is the largest difference with half the
 bracket added, in LSB of the transistors' own step, and is given with
 the block parameters in the following table (model bench on the
-extracted blocks, sign-off run of commit 5954481).
+extracted blocks, sign-off run of commit ed7921c).
 
 .. list-table::
    :header-rows: 1
@@ -722,42 +751,42 @@ extracted blocks, sign-off run of commit 5954481).
      - ss_cold
      - ff_hot
    * - t1, t2 from the tap run (ps)
-     - 78.26, 58.45
-     - 106.77, 79.63
-     - 62.66, 46.90
+     - 78.54, 59.03
+     - 110.16, 82.67
+     - 62.35, 46.95
    * - ARM rise delay (ps)
-     - 153.3
-     - 206.5
-     - 127.9
+     - 150.5
+     - 199.1
+     - 126.3
    * - Arbiter offsets, least and greatest (ps)
-     - -0.21, -0.21
-     - -0.88, +0.02
-     - -0.14, -0.14
+     - -0.12, -0.12
+     - -0.88, +0.01
+     - -0.16, -0.16
    * - Slowest decision far from the offset (ps)
      - 218
-     - 320
+     - 319
      - 170
    * - Model step (ps)
-     - 19.59
-     - 26.73
-     - 15.66
+     - 19.62
+     - 27.51
+     - 15.54
    * - Model DNL, least and greatest (LSB)
-     - -0.04, +0.04
-     - -0.06, +0.08
-     - -0.04, +0.05
+     - -0.06, +0.06
+     - -0.06, +0.07
+     - -0.06, +0.09
    * - Largest threshold error (LSB)
      - 0.051
-     - 0.112
+     - 0.109
      - 0.064
 
 A second bench, model_blocks, runs the tap run and the model alone, with
-every arbiter ideal, and its DNL is held within 0.5 LSB at every corner
-by an own row (-0.05 to +0.05 LSB in the same run). It is the short
-bench on which the planted start stage with its starving device at twice
-its width is caught by the model: the model's DNL reaches -0.52 LSB at
-ff_hot, only just past the limit, where it reached 0.71 LSB on the
-schematic lines. A doubled starver of 24 um is a smaller share of the
-drawn stage than a doubled one of 6.6 um was.
+every arbiter ideal, and its DNL is held within the design's DNL budget
+of 0.25 LSB at every corner by an own row (-0.06 to +0.09 LSB in the
+same run). It is the short bench on which the planted start stage with
+its starving device at twice its width is caught by the model: the
+model's DNL reaches -0.46 LSB at ff_hot. The row held 0.5 LSB before,
+which the planted stage passed once the stages were set again for the
+fast reset (design note 4.17).
 
 10 Control logic
 ================
@@ -775,7 +804,7 @@ one or two bubbles, among them T1 to T6 and T8 set, which must read 7.
 The reset test counts every unknown output bit from the release of
 reset, with conversions running during reset, because the held Q bits
 are unknown until their first decision. In the sign-off runs of commits
-2ec9952 and 5954481 the bench made 418 checks with 0 failures and 0
+2ec9952, 5954481 and ed7921c the bench made 418 checks with 0 failures and 0
 unknown output bits. With the planted priority decoder in place of the
 encoder it fails 12 checks, all on the bubble patterns.
 
@@ -789,7 +818,7 @@ holds B_enc = 1.5 ns from q to code and neg, read from the benches'
 timing parameters, with q settling 2.5 ns after the rising clk edge. Each
 corner is timed again alone on the routed database with its parasitics.
 The results are given in the following table (flow bench, sign-off run
-of commit 5954481, equal to those of commit 2ec9952).
+of commit ed7921c, equal to those of commits 2ec9952 and 5954481).
 
 .. list-table::
    :header-rows: 1
@@ -824,7 +853,7 @@ synthesis, because one or4 alone took 1.1 ns of B_enc at the slow corner.
 The area of each part is given in the following table. Every analog
 figure is the drawn outline from LVS in the part's own configuration,
 and the control logic's is the routed core of the flow (CI run of commit
-5954481). The assembled core's outline holds the five blocks, the
+ed7921c). The assembled core's outline holds the five blocks, the
 channel that carries VBN and the supplies between the bias and the start
 line, and about 135 by 50 um left free above the bias.
 
@@ -836,8 +865,8 @@ line, and about 135 by 50 um left free above the bias.
      - Area (um^2)
      - Source
    * - tdc_core
-     - 27894
-     - drawn, 239.6 by 116.42 um (LVS)
+     - 28707
+     - drawn, 243.8 by 117.75 um (LVS)
    * - tdc_bias
      - 8384
      - drawn, 135.1 by 62.06 um (LVS)
@@ -845,14 +874,14 @@ line, and about 135 by 50 um left free above the bias.
      - 4957
      - drawn, 66.8 by 74.2 um (LVS)
    * - tdc_line_start
-     - 2495
+     - 2893
      - drawn (LVS)
    * - tdc_line_stop
-     - 1074
+     - 1122
      - drawn (LVS)
    * - tdc_arm
-     - 92
-     - drawn, 13.7 by 6.7 um (LVS)
+     - 119
+     - drawn, 13.1 by 9.1 um (LVS)
    * - tdc_ctrl
      - 2545
      - routed core (flow), 738 um^2 of cells
@@ -860,13 +889,13 @@ line, and about 135 by 50 um left free above the bias.
 12 Power and noise
 ==================
 
-The analog blocks draw 2.91 mW at 200 MS/s at tt, averaged over the 18
+The analog blocks draw 2.46 mW at 200 MS/s at tt, averaged over the 18
 back-to-back conversions of the transfer bench on the extracted blocks,
-against a limit of 3 mW. They draw 2.23 mW at ss_cold and 3.80 mW at
-ff_hot (sign-off run of commit 5954481). The schematic lines drew 2.24
-mW at tt. The drawn lines' stages are wider and faster to hold t2 = 60
-ps with their wires (design note 2.10), and the held code 11 gives them
-more current, so 0.09 mW of margin is left at tt.
+against a limit of 3 mW. They draw 1.87 mW at ss_cold and 3.28 mW at
+ff_hot (sign-off run of commit ed7921c). The split by block is given in
+section 5. The bias draws 93 uA at tt (0.17 mW) instead of 327 uA, and
+the stages' energy changed little with the fast reset (design note
+2.14).
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the single-shot jitter is an estimate from .noise and not

@@ -662,6 +662,57 @@ so both were stopped and the release runs repeated alone, four
 configurations at a time. ``make signoff`` runs four configurations at
 a time for the same reason, and the records must not run beside it.
 
+4.16 CPU time of the sign-off run
+---------------------------------
+
+The clean-clone run of commit bd9e6f8 took 207 CPU-minutes, and the
+change to the held ARM and the fast reset must fit in 150. Each ngspice
+run spends about 7 s reading the kit's binned models for the 1100
+devices of the extracted core, and a simulated ns of the whole
+extracted core costs 6.3 s at tt with the settings below and 7.3 s
+without bypass (two conversions of the assembled core back to back,
+outside CI). The
+simulator's step was tried first. A 10 to 20 ps internal step with
+trtol = 1 moved t1 and t2 by 0.2 to 0.3 ps on the lines bench at
+ss_cold, and with reltol = 5e-4 at 10 ps it still moved t2 by 0.17 ps
+at tt on the new lines, so every bench keeps its 5 ps step. Device
+bypass took 13 percent off a lines run but moved t1 from 78.555 to
+78.666 ps at tt (78.485 ps with a 1 ps step), and with reltol = 2e-4 it
+stays within 0.03 ps of the plain 5 ps run at every corner (t1 and t2
+at tt 78.583 and 59.072 ps against 78.555 and 59.061 ps) and takes 8
+percent off. The benches were then shortened where they simulated
+nothing that a row reads: the lines bench ends 0.85 ns after both
+inputs fall (2.1 ns instead of 3.0 ns), a code centre runs 0.5 ns after
+its last tap instead of 0.7 ns, with its code checked over the last
+0.1 ns (the codes of two samples at ss_cold were the same as with
+0.7 ns, and no centre was run again), the model's tap run ends 0.8 ns
+after both inputs fall, and the grid bench runs once, in tdc_grid's
+configuration, which now holds both of its rows. The whole run took
+245.9 CPU-minutes and 34.6 minutes on 8 cores (clean clone of commit
+ed7921c), against 207 and 28.7 before, so neither the 150 CPU-minute
+target nor the 30-minute aim is met. The codes and transfer benches
+took 95 and 63 CPU-minutes. They read the code through d_cosim, and
+XSPICE sets trtol to 1 in their decks, so the tighter reltol costs them
+time points: two codes samples at ss_cold took 576 CPU-s plain, 480
+with bypass alone and 542 with bypass and reltol = 2e-4, run side by
+side. The held ARM and the fast reset add devices to every run, and
+the core bench reads Q52 1.6 ns later than before. The length of a
+conversion, and not the simulator, is what is left: the 20 codes
+samples and the 18 back-to-back conversions of transfer at three
+corners are set by their rows.
+
+4.17 Planted starver past the model's DNL row
+---------------------------------------------
+
+With the stages of note 2.14 the planted starver of start stage 2 moves
+the model's DNL to 0.46 LSB at ss_cold (-0.36 to +0.25 LSB at tt),
+against 0.52 LSB before, and the row at 0.5 LSB no longer caught it.
+The DNL of a ratio or spacing error is set by how much of a stage the
+starver carries, and the narrower fast inverter leaves it a smaller
+share. The row model_dnl now holds the design's DNL budget of 0.25 LSB
+at every corner, which the circuit meets with -0.06 to +0.06 LSB, and
+the planted starver fails it.
+
 5 Crossed corners
 =================
 

@@ -14,16 +14,20 @@ specification and the plan. They worked concrete cases through it at the
 worst corner with real loads, recomputed its budgets and reported only
 faults that they could show with a failing case. A second reading of the
 plan added the cases SR-1 to SR-3, a review of the first circuit the
-cases R1-1 to R1-7, and a review of the built specification and of the
-plan for the drawn core the cases R2-1 to R2-7. R2-8 was found by the
-drawn core's own bench. The CI run named in rows DR-1 to R1-7 is the
-sign-off run that .ci/run made on a clean clone of commit 2ec9952, with
-the arbiter grid extracted, and in rows R2-1 to R2-8 the run on a clean
-clone of commit 5954481, with every analog block extracted. Every case
-that held is listed below with its fix and the test or run that covers
-it. Every cover is built. The step margin of R1-3, the bias current at
-the crossing of R1-7 and the core's decision margin of R2-8 stay open in
-``signoff/pending``, each with three recorded attempts.
+cases R1-1 to R1-7, a review of the built specification and of the
+plan for the drawn core the cases R2-1 to R2-7, and a review of the
+drawn core and of the plan for the 5-bit mode the cases R3-1 to R3-7.
+R2-8 was found by the drawn core's own bench. The CI run named in rows
+DR-1 to R1-7 is the sign-off run that .ci/run made on a clean clone of
+commit 2ec9952, with the arbiter grid extracted, in rows R2-1 to R2-7
+the run on a clean clone of commit 5954481, with every analog block
+extracted, and in rows R2-8 to R3-7 the run on a clean clone of commit
+ed7921c. Every case that held is listed below with its fix and the test
+or run that covers it. The covers of R3-1, R3-5 and R3-6 and part of
+R3-2 and R3-4 belong to the 5-bit mode and are not built yet. The step
+margin of R1-3 and the bias current at the crossing of R1-7 stay open
+in ``signoff/pending``, each with three recorded attempts, and the CPU
+time of R3-3 is not met.
 
 2 Findings
 ==========
@@ -254,7 +258,7 @@ The findings of both reviews are given in the following table.
        assembled core's extraction less its blocks'. The core has its own
        configuration with DRC, LVS, a LEF and the decision margin on the
        whole extracted core.
-     - signoff/tdc_core.toml (CI run). Its row is open, see R2-8.
+     - signoff/tdc_core.toml (CI run). Its row is met since R2-8.
    * - R2-5
      - With row 0 at the bottom, tap S0 needed a 60 um route and code 12
        narrowed to 0.71 LSB.
@@ -275,9 +279,10 @@ The findings of both reviews are given in the following table.
    * - R2-7
      - Own rows could not stand at a release.
      - note
-     - The own rows step_margin (signoff/drivane.toml) and
-       decision_margin (signoff/tdc_core.toml) carry ``out_of_reach``
-       with their three recorded attempts in signoff/attempts/.
+     - The own row step_margin (signoff/drivane.toml) carries
+       ``out_of_reach`` with its three recorded attempts in
+       signoff/attempts/. decision_margin of signoff/tdc_core.toml
+       carried them too until R2-8 was met.
      - ``signoff run --release`` of every configuration, recorded in the
        README.
    * - R2-8
@@ -290,7 +295,7 @@ The findings of both reviews are given in the following table.
        The latch's stacked PMOS stays 2.8 um and the launch pull-down
        3 um (design notes 3.7 and 3.9).
      - The core bench of signoff/tdc_core.toml at every corner, Q52
-       rising and falling (CI run of commit CIHASH).
+       rising and falling (CI run of commit ed7921c).
    * - R3-1
      - A load switched onto the stop stage for the 5-bit mode scales
        about 1.2 times from tt to ss_cold while the stage scales 1.34
@@ -309,15 +314,19 @@ The findings of both reviews are given in the following table.
        changed little (design note 2.14). The 5-bit power row is still
        to come.
      - power bench of signoff/records/drivane_records.toml at tt, and
-       transfer ``power`` (CI run of commit CIHASH).
+       transfer ``power`` (CI run of commit ed7921c).
    * - R3-3
      - With 1.6 times the devices, CI would take 280 to 330 CPU-minutes
        against 207 today and a 30-minute aim on 8 cores.
      - serious
-     - Device bypass in every configuration, shorter code-centre and
-       line runs, the grid bench run once instead of twice, and a
-       shorter model tap run (design note 4.16).
-     - The clean-clone run of commit CIHASH, timed with
+     - Not met. Device bypass with a tighter reltol in every
+       configuration, shorter code-centre and line runs, the grid bench
+       run once instead of twice, and a shorter model tap run (design
+       note 4.16). The run still took 245.9 CPU-minutes and 34.6 minutes
+       on 8 cores, more than before, because the held ARM and the fast
+       reset add devices and the cosimulated decks pay for the tighter
+       reltol.
+     - The clean-clone run of commit ed7921c, timed with
        /usr/bin/time and recorded in the README.
    * - R3-4
      - A change of MODE5 is not flagged, and VBN recovers slowly once the
@@ -327,7 +336,7 @@ The findings of both reviews are given in the following table.
        is set by the charge on the 9.6 pF MIM and not by the diode's gm,
        and 0.07 mV is left at the next launch at tt. The mode register
        and valid's hold-off come with the 5-bit mode.
-     - lines ``vbn_kick`` at every corner (CI run of commit CIHASH).
+     - lines ``vbn_kick`` at every corner (CI run of commit ed7921c).
        The recovery row after a MODE5 step is not built yet.
    * - R3-5
      - Unarmed arbiters load the 4-bit taps less than armed ones.
@@ -348,6 +357,6 @@ The findings of both reviews are given in the following table.
        measured 26.7 ps.
      - minor
      - The budgets take the measured extracted figures. The step at
-       ss_cold is STEPSS ps at the held code 9 (transfer), inside the
+       ss_cold is 27.46 ps at the held code 9 (transfer), inside the
        specification's 28 ps.
-     - transfer ``step`` at every corner (CI run of commit CIHASH).
+     - transfer ``step`` at every corner (CI run of commit ed7921c).
