@@ -120,8 +120,9 @@ CI) and gives 731.2 uA at ss, 1.98 V, -20 C against 700 uA.
 The supply of each analog block at tt, with mid-scale conversions back
 to back at 200 MS/s, is given in the following table. Both columns come
 from the power bench (`make record-power`, outside CI) on the extracted
-blocks, before this change on commit bd9e6f8 and after it on commit
-ed7921c.
+blocks, after this change on commit ed7921c, and before it on commit
+bd9e6f8 with the power bench and its wire include copied in and
+bd9e6f8's own conversion timing.
 
 | Block | Before (mW) | After (mW) |
 |---|---|---|
