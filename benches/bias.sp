@@ -3,7 +3,10 @@ Drivane bias: starving current over the trim codes
 * bias.sp  Starving current over the 16 trim codes
 * ------------------------------------------------------------------
 
+.include $ROOT/benches/drivane.inc
+
 .param b0=0 b1=0 b2=0 b3=1
+.csparam held = {trim_code}
 
 Vsup  vdd  0  {vdd}
 Vt0   t0   0  {b0*vdd}
@@ -42,7 +45,7 @@ end
 let nominal = current[8]
 let i_nom_ua = nominal*1e6
 let vbn_v = gate[8]
-let i_supply_ua = supply[11]*1e6
+let i_supply_ua = supply[held]*1e6
 let trim_lo = current[0]/nominal
 let trim_hi = current[15]/nominal
 let steps = (current[1,15] - current[0,14])/nominal*100

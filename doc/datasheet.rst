@@ -68,7 +68,7 @@ with every device's size read from its schematic.
        2, 4 and 8 trimmed mirror units of W = 4 um, L = 2 um interleaved
        with the diode's eight units, a 1:4 PMOS mirror and one
        0.42/0.15 um VBN diode, with six 28.24 um MIM units (9.6 pF) on
-       VBN. It draws 93 uA at tt.
+       VBN. It draws 88 uA at tt at the held code 9.
    * - tdc_line_start
      - Launch buffer, six starved stages between two dummy stages, a
        reset pull-up on every starved node and a reset pull-down on
@@ -893,7 +893,7 @@ The analog blocks draw 2.46 mW at 200 MS/s at tt, averaged over the 18
 back-to-back conversions of the transfer bench on the extracted blocks,
 against a limit of 3 mW. They draw 1.87 mW at ss_cold and 3.28 mW at
 ff_hot (sign-off run of commit ed7921c). The split by block is given in
-section 5. The bias draws 93 uA at tt (0.17 mW) instead of 327 uA, and
+section 5. The bias draws 88 uA at tt (0.16 mW) instead of 327 uA, and
 the stages' energy changed little with the fast reset (design note
 2.14).
 

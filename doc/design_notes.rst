@@ -73,7 +73,8 @@ four VBN diodes of 64 uA each. The diode is now one 0.42/0.15 um device
 at the same current density, the PMOS mirror is 1:4 instead of 1:8,
 and the reference and trim units are W = 4 um instead of 8 um at the
 same L = 2 um, with the resistor twice as long. The block draws 93.0 uA
-at tt, 66.3 uA at ss_cold and 126.7 uA at ff_hot, and the line current
+at tt, 66.3 uA at ss_cold and 126.7 uA at ff_hot at code 11 (88.2 uA
+at tt at the held code 9 of note 2.14), and the line current
 stays within 0.12 percent of the former design at every corner, both
 temperature ends and every code (bias bench and a starver replica,
 extracted). Three faults were met on the way. Half-density units at

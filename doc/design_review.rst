@@ -309,7 +309,7 @@ The findings of both reviews are given in the following table.
      - Scaled from the 4-bit split, the 5-bit mode needs 3.8 to 4.2 mW
        against 3 mW.
      - serious
-     - In part: the bias draws 93 uA instead of 327 uA at tt, and the
+     - In part: the bias draws 88 uA instead of 327 uA at tt, and the
        core's split is recorded by block (README). The stage's energy
        changed little (design note 2.14). The 5-bit power row is still
        to come.

@@ -73,7 +73,7 @@ corner. Flow means tdc_ctrl routed by the stock OpenROAD flow.
 | Arbiter decision, 2 ps apart (ps) | 1000 (own) | 359 | 602 | 270 | grid (tdc_grid), extracted |
 | Largest model threshold error (LSB) | 0.5 | 0.051 | 0.109 | 0.064 | model, model against extracted |
 | Model DNL from the tap run, arbiters ideal, least and greatest (LSB) | +-0.25 (own) | -0.06, +0.06 | -0.06, +0.04 | -0.06, +0.09 | model_blocks, model |
-| Bias supply current at the held code (uA) | 100 or less at tt (own) | 93.0 | | | bias, extracted |
+| Bias supply current at the held code (uA) | 100 or less at tt (own) | 88.2 | | | bias, extracted |
 | Logic bench, failed checks | 0 | 0 of 418 | | | logic, model |
 | Unknown outputs after reset (bits) | 0 | 0 | | | logic, model |
 | Setup and hold slack, worse of slow and fast (ns) | 0 or more | 0.0875, 0.1383 | | | flow |
@@ -112,7 +112,7 @@ ss, 1.62 V, 85 C against 26.5 ps (design notes 2.9 and 2.14). The
 core's decision margin, open before this change, is met at every
 corner with ARM held past CLK, and its out-of-reach records are gone.
 The crossed-corner item crossing_bias_current stays in the pending
-list. It was run again on the drawn bias at 93 uA (bias bench outside
+list. It was run again on the drawn bias at 93 uA at code 11 (bias bench outside
 CI) and gives 731.2 uA at ss, 1.98 V, -20 C against 700 uA.
 
 ## Power
@@ -133,7 +133,8 @@ bd9e6f8's own conversion timing.
 | tdc_grid | 0.523 | 0.518 |
 | Total | 2.824 | 2.371 |
 
-The bias draws 93 uA at tt instead of 327 uA (design note 1.7). The
+The bias draws 88 uA at tt at the held code 9, where it drew 327 uA at
+code 11 before (design note 1.7). The
 lines' energy changed little, because the reset pull-downs that make
 the reset independent of the line's length cost about what the smaller
 fast inverter saves (design note 2.14).
@@ -148,7 +149,7 @@ on its extraction at the three corners, as given in the following table
 | Configuration | Area from LVS (um^2) | Row | tt | ss_cold | ff_hot | Verdict |
 |---|---|---|---|---|---|---|
 | tdc_bias | 8384 | smallest trim step (%), 0.5 or more | 2.76 | 2.34 | 3.02 | SIGNOFF PASS |
-| tdc_bias | | supply current (uA), 100 or less at tt | 93.0 | | | |
+| tdc_bias | | supply current at the held code (uA), 100 or less at tt | 88.2 | | | |
 | tdc_line_start | 2893 | tap spacing error (%), 5 or less | 1.05 | 0.78 | 1.37 | SIGNOFF PASS |
 | tdc_line_stop | 1122 | tap spacing error (%), 5 or less | 0.72 | 0.54 | 0.73 | SIGNOFF PASS |
 | tdc_arm | 119 | ARM delay from CLK (ps), 250 or less | 151 | 200 | 127 | SIGNOFF PASS |
