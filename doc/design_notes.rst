@@ -93,6 +93,18 @@ the charge shared onto the 9.6 pF MIM, not by the diode's gm: +3.55 mV
 at tt (+3.33 mV before) and 0.07 mV left at the next launch (scratch
 copy of the lines bench, extracted, run to 5.2 ns). The MIM is kept.
 
+The single diode has a quarter of the four diodes' area, so VBN's own
+mismatch is twice as large and moves the current of a whole sample. In
+the CI run of commit ed7921c the t1 sigma of the lines bench at ss_cold
+is 2.8 ps against 1.33 ps before, and at the held code the step of 8 of
+the 20 codes samples lies above 28 ps (26.19 to 29.02 ps). The t1/t2
+sigma, the tap spacing and the narrowest code do not depend on VBN and
+are unchanged. A part's own trim at typical removes the common gain
+error, but the narrow-width corner shift that keeps the step inside its
+limits over the corners needs the diode narrow and short, so a larger
+diode at the same density is not a free fix. A stack of narrow diodes
+in series and parallel would keep both and was not tried.
+
 2 Delay lines
 =============
 
