@@ -42,7 +42,9 @@ START and STOP fall 3.0 to 4.0 ns after the rising CLK edge, and both
 lines return to rest at once when their input falls (datasheet section
 4.1). The figures in the following table come from the `signoff run`
 that `.ci/run` made on a clean clone of commit ed7921c, and each row
-names its source in the last column. Extracted means every analog block
+names its source in the last column. The clean-clone run of commit
+e36574b, which reads the bias's supply current at the held code, gave
+the same figures and 88.2 uA for that current. Extracted means every analog block
 (bias, both lines, ARM buffer and arbiter grid) extracted from its own
 layout (capacitance only), with the drawn top-level wires of the
 assembled core as loads in `benches/tdc_wires.inc` and the control
@@ -253,7 +255,8 @@ The planted faults took 4.1 CPU-minutes and the DRC, LVS and
 extraction of the seven configurations about 3. The whole of `.ci/run`
 took 34.6 minutes on 8 cores and 245.9 CPU-minutes (user and system
 time, /usr/bin/time -v), against 28.7 minutes and 207 CPU-minutes for
-commit bd9e6f8 before this change. Neither the aim of 30 minutes nor the
+commit bd9e6f8 before this change, and 35.6 minutes and 250.2
+CPU-minutes for commit e36574b. Neither the aim of 30 minutes nor the
 target of 150 CPU-minutes is met, and both are worse than before. The
 codes and transfer benches, which read the code through d_cosim, take
 two thirds of the time. XSPICE sets trtol to 1 in those decks, so the
