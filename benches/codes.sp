@@ -90,6 +90,7 @@ while c < 16
     let bit = bit + 1
   end
 
+  * a centre whose code still moves is run again with the full allowance
   let moving = 0
   if early ne code
     if allow < 0.6n
@@ -104,9 +105,7 @@ while c < 16
     let shown = trial*1e12
     echo "$&shown $&code" >> codes.txt
     let seen[code] = 1
-  end
 
-  if moving = 0
     if phase = 1
       if code < c
         let low = trial

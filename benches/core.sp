@@ -42,30 +42,7 @@ XCORE  vdd 0 clk start stop trim0 trim1 trim2 trim3
 + q00 q01 q02 q03 q10 q11 q12 q13 q20 q21 q22 q23
 + q30 q31 q32 q33 q40 q41 q42 q43 q50 q51 q52 q53 tdc_core
 
-CQ00 q00 0 5f
-CQ01 q01 0 5f
-CQ02 q02 0 5f
-CQ03 q03 0 5f
-CQ10 q10 0 5f
-CQ11 q11 0 5f
-CQ12 q12 0 5f
-CQ13 q13 0 5f
-CQ20 q20 0 5f
-CQ21 q21 0 5f
-CQ22 q22 0 5f
-CQ23 q23 0 5f
-CQ30 q30 0 5f
-CQ31 q31 0 5f
-CQ32 q32 0 5f
-CQ33 q33 0 5f
-CQ40 q40 0 5f
-CQ41 q41 0 5f
-CQ42 q42 0 5f
-CQ43 q43 0 5f
-CQ50 q50 0 5f
-CQ51 q51 0 5f
-CQ52 q52 0 5f
-CQ53 q53 0 5f
+.include $ROOT/benches/tdc_loads.inc
 
 * Every latch starts at Q = 0, so that the first decision is a real edge.
 .ic v(xcore.xgrid.xa00.qs)=0 v(xcore.xgrid.xa01.qs)=0 v(xcore.xgrid.xa02.qs)=0 v(xcore.xgrid.xa03.qs)=0

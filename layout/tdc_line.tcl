@@ -556,6 +556,18 @@ proc launch {x y0} {
     return $pins
 }
 
+# A reset net from the launch buffer, over on metal3 at level and down
+# the line on metal2 from the front dummy's pin column to bottom
+proc reset_bus {launch net level column bottom} {
+    global bus_width
+    lassign [dict get $launch $net] x low high
+    reach $x $level $low $high
+    via_stack $x $level
+    rect m3 $x [expr {$level - 0.15}] [expr {$column + 0.17}] [expr {$level + 0.15}]
+    via2 $column $level
+    m2_line $column [expr {$bottom - 0.13}] $column [expr {$level + 0.185}] $bus_width
+}
+
 # ------------------------------------------------------------------
 # Start line: stages down the grid's left edge
 # ------------------------------------------------------------------
@@ -616,25 +628,11 @@ proc start_line {} {
     # VBN, rst and clr down the line
     m2_line $vbn_x $bottom $vbn_x [expr {$y0(D) + $vbn_pin + 0.13}] $bus_width
     label_on m2 $vbn_x [expr {$bottom + 0.17}] VBN
-    lassign [dict get $launch rst] x low high
-    set level [expr {$y0(D) + $reset_pickup}]
-    reach $x $level $low $high
-    via_stack $x $level
-    lassign [dict get $pins(D) rst] rst
-    rect m3 $x [expr {$level - 0.15}] [expr {$rst + 0.17}] [expr {$level + 0.15}]
-    via2 $rst $level
-    m2_line $rst [expr {$y0($last) + $rst_pin - 0.13}] $rst [expr {$level + 0.185}] $bus_width
-
-    # clr fed on metal3 like rst
-    lassign [dict get $launch clr] x low high
-    set level [expr {$y0(D) + $clear_pickup}]
-    reach $x $level $low $high
-    via_stack $x $level
-    lassign [dict get $pins(D) clr] clr
-    rect m3 $x [expr {$level - 0.15}] [expr {$clr + 0.17}] [expr {$level + 0.15}]
-    via2 $clr $level
+    lassign [dict get $pins(D) rst] column
+    reset_bus $launch rst [expr {$y0(D) + $reset_pickup}] $column [expr {$y0($last) + $rst_pin}]
+    lassign [dict get $pins(D) clr] column
     lassign [dict get $pins($last) clr] - end
-    m2_line $clr [expr {$end - 0.13}] $clr [expr {$level + 0.185}] $bus_width
+    reset_bus $launch clr [expr {$y0(D) + $clear_pickup}] $column $end
 
     # taps out on metal4 at the right edge
     for {set i 0} {$i < $last} {incr i} {
