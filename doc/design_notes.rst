@@ -727,6 +727,17 @@ share. The row model_dnl now holds the design's DNL budget of 0.25 LSB
 at every corner, which the circuit meets with -0.06 to +0.06 LSB, and
 the planted starver fails it.
 
+4.18 Q52 read while ARM was still high
+--------------------------------------
+
+The core bench read Q52 for its T15 bisection 0.3 ns after CLK fell.
+With ARM held past CLK, ARM was still high there at ss_cold (it falls
+about 0.78 ns after CLK), so a slow decision could still change after
+the read. The first run with the read at 3.05 ns stopped on the check
+that the bench now makes, ARM still high when Q52 is read. Q52 is read
+at the late end of START's fall window (4.0 ns after the clock edge),
+and the check stays.
+
 5 Crossed corners
 =================
 
