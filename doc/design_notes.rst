@@ -702,8 +702,8 @@ its last tap instead of 0.7 ns, with its code checked over the last
 after both inputs fall, and the grid bench runs once, in tdc_grid's
 configuration, which now holds both of its rows. The whole run took
 245.9 CPU-minutes and 34.6 minutes on 8 cores (clean clone of commit
-ed7921c, and 250.2 and 35.6 for commit e36574b), against 207 and 28.7
-before, so neither the 150 CPU-minute
+ed7921c, 250.2 and 35.6 for commit e36574b and 234.2 and 32.7 for
+commit 9990ad0), against 207 and 28.7 before, so neither the 150 CPU-minute
 target nor the 30-minute aim is met. The codes and transfer benches
 took 95 and 63 CPU-minutes. They read the code through d_cosim, and
 XSPICE sets trtol to 1 in their decks, so the tighter reltol costs them

@@ -255,8 +255,10 @@ The planted faults took 4.1 CPU-minutes and the DRC, LVS and
 extraction of the seven configurations about 3. The whole of `.ci/run`
 took 34.6 minutes on 8 cores and 245.9 CPU-minutes (user and system
 time, /usr/bin/time -v), against 28.7 minutes and 207 CPU-minutes for
-commit bd9e6f8 before this change, and 35.6 minutes and 250.2
-CPU-minutes for commit e36574b. Neither the aim of 30 minutes nor the
+commit bd9e6f8 before this change. The later clean-clone runs of the
+same circuits took 35.6 minutes and 250.2 CPU-minutes (commit e36574b)
+and 32.7 minutes and 234.2 CPU-minutes (commit 9990ad0, with the same
+figures), so the spread between runs is about 15 CPU-minutes. Neither the aim of 30 minutes nor the
 target of 150 CPU-minutes is met, and both are worse than before. The
 codes and transfer benches, which read the code through d_cosim, take
 two thirds of the time. XSPICE sets trtol to 1 in those decks, so the
